@@ -1,0 +1,48 @@
+# =============================================================================
+# Makefile                 build, tests and sign-off of crescent-cells
+# =============================================================================
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must hold sky130A)
+endif
+
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TCLSH   := tclsh
+CONFIGS := primitives
+LIBRARY := $(wildcard lib/*.tcl)
+
+.PHONY: all build layouts check-tests signoff test clean
+
+all: build signoff
+
+# -----------------------------------------------------------------------------
+# Layouts
+# -----------------------------------------------------------------------------
+
+build: layouts
+
+layouts: build/primitives.cells
+
+build/primitives.cells: $(LIBRARY) primitives/build.tcl
+	$(MAGIC) primitives/build.tcl < /dev/null
+
+# -----------------------------------------------------------------------------
+# Own tests
+# -----------------------------------------------------------------------------
+
+check-tests: build
+	$(TCLSH) tests/all.tcl
+
+# -----------------------------------------------------------------------------
+# Sign-off
+# -----------------------------------------------------------------------------
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml || exit 1; \
+	done
+
+test: check-tests signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,150 @@
+.. ===========================================================================
+.. design_review.rst        findings of the plan reviews and their cover
+.. ===========================================================================
+
+=====================
+Design review of plan
+=====================
+
+1. Findings
+===========
+
+The findings below were raised against the plan before design work began,
+from the statement of work, the plan and the locked tables alone. Each names a
+case that fails, its fix and the test or run that must cover it. Items 12
+onwards were worked later from the plan and the specification, without
+simulation. Where the covering test does not exist yet, the status
+names its row in ``signoff/pending``.
+
+The table lists every finding with its current status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 1
+     - The spiral inductance was to be checked against modified Wheeler with
+       the square-spiral pair K1 = 3.34, K2 = 2.45. At 3 turns, 200 um outer
+       diameter, w = 10 um and s = 2 um that reads 4.18 nH against 2.43 nH
+       from the current-sheet expression, so the 15 % check could never pass.
+     - high
+     - The octagon pair K1 = 2.25, K2 = 3.55, and a test with the pair swapped
+       that must fail.
+     - The spiral model's hand-calculation test at three geometries. Not yet
+       written (``own:spiral-model``).
+   * - 2
+     - A series R of 0.029 ohm/sq typed into the spiral model is Magic's
+       extraction value, not the kit's res_generic_m5 (0.0275 ohm/sq at
+       30 degC with dw and tc1). A 2-turn test spiral reads -10.3 % on the
+       spiral_r row, and benches miss the 19 % rise at 85 degC.
+     - medium
+     - The series R is the kit device at the extracted width and length, with
+       rsh, dw and tc1 read from the kit files.
+     - The spiral_r row and the hot crossing. Not yet built
+       (``primitives:spec:spiral_r``, ``own:crossings``).
+   * - 3
+     - Replacing only the res_generic_m5 of each spiral by a full pi model
+       counts the winding capacitance twice. S21 of the sized core fell from
+       11.7 to 12.2 dB to 9.1 to 9.9 dB, and S11 rose to -11.1 dB.
+     - high
+     - The own extraction erases the windings and adds the model's C once.
+       Benches insert only the inductance.
+     - The own-extraction test of C on each spiral's nets. Not yet written
+       (``own:pex``).
+   * - 4
+     - Magic's resistance extraction stops with a segmentation fault on a cell
+       with a met5 or met4 resistor marker, so the LNA cannot use "rc".
+     - high
+     - The LNA is signed off on the project's own R and C extraction
+       (``extracted``), held by ``signoff`` to the schematic and to half of
+       Magic's capacitance.
+     - ``make pex``, its tests and the pex item of the LNA run. Not yet
+       written (``own:pex``, ``lna:*``).
+   * - 5
+     - With Cadd at 70 % of the gate capacitance, M1 at half its fingers still
+       matches (worst in-band S11 -10.3 to -11.2 dB over the nine points) and
+       S21 falls only 2 to 3 dB. Above a Cgs share of about 0.67, deleting
+       Cadd no longer moves the match off band.
+     - high
+     - The sizing evaluates both faults at the nine points and picks a Cgs
+       share of about 0.56 to 0.67 where no binding margin is lost. A fault
+       still not caught stays listed with its numbers.
+     - The fault columns of ``lna/sizing.out`` and the faults check. Not yet
+       written (``own:sizing``, ``lna:*``).
+   * - 6
+     - Operating-point capacitances leave out the overlap terms (Cgg 209 fF
+       against 359 fF from an AC run at W = 300 um). A core sized on them gave
+       Re(Zin) = 32 ohm and S21 12.4 dB instead of 50 ohm and 14 dB.
+     - medium
+     - Cgg and Cgd from an AC Y-parameter run of the biased device, and the
+       predicted Zin and Gm compared with an AC run of the sized core.
+     - The sizing test and its second simulation. Not yet written
+       (``own:sizing``).
+   * - 7
+     - A beta multiplier on res_xhigh_po gives 1.21 to 1.41 times its typical
+       current at ff with low R, and M2's gate at vdd adds 14.5 % from 1.80 to
+       1.98 V, so Idd reaches 5.1 to 5.9 mA at ff and 1.98 V.
+     - high
+     - M2's gate from a decoupled bias node, and the reference chosen by a
+       bias study of a beta multiplier against Vbe/R on the pnp array, with a
+       low-voltage cascode.
+     - The idd row, the bias study report and the crossing run. Not yet built
+       (``own:bias-study``, ``lna:*``, ``own:crossings``).
+   * - 8
+     - ``signoff`` refuses a ``post`` script beside a ``command`` bench, so
+       the rf bench as planned could not run. A crashed sample printed as
+       rf_ok = 0 would also count as one of the two misses that 38 of 40
+       allows.
+     - high
+     - The rf command computes rf_ok from the project's copy of the locked
+       limits and exits non-zero on a missing or non-finite s21 or nf.
+     - The rf bench's tests at 9.99 and 10.01 dB, 4.99 and 5.01 dB and a
+       garbled limits file. Not yet written (``own:bench-proofs:*``).
+   * - 9
+     - A pfet_01v8 input pair at vcm = 0.7 V and 1.62 V leaves 5 mV for its
+       tail at ss and -40 degC, and with resistive loads the latch inputs sit
+       near 0.34 V, where the latch carries 1.9 nA and keeps a stale decision.
+     - high
+     - A pfet_01v8_lvt input pair (L at least 0.35 um, W L at least 26 um2),
+       NMOS diode loads that set the latch input near 1 V, a 0.15 V tail Vds
+       assertion at ss, 1.62 V and -40 degC, and an offset bench that fails
+       when a step did not reset and resolve. The ``mos`` primitive already
+       takes pfet_01v8_lvt with a 0.35 um minimum length.
+     - The comparator sizing test, the offset bench's tests and the slow and
+       cold crossing. Not yet built (``comparator:*``, ``own:crossings``).
+   * - 10
+     - The binding offset row is mean plus and minus 3 sigma within 24 mV. With
+       3 mV of nominal offset sigma must stay under 7 mV, and a 40-sample
+       sigma reads up to 11 % high.
+     - medium
+     - A budget of 5.5 mV RSS sigma and 1.5 mV nominal offset for both
+       comparators.
+     - The offset rows at 40 samples and ``make mc-full`` at 500. Not yet
+       built (``comparator:*``, ``comparator_ct:*``, ``own:mc-full``).
+   * - 11
+     - The offset bench runs 98 times and the rf bench 76 times in
+       ``signoff run``. At 3.4 s for each ngspice start and 1.5 s for each
+       search step, CI reaches about 61 minutes on two cores.
+     - high
+     - The budget counts runs, each issue that adds a bench times one
+       extracted run, the search runs inside one transient or in fewer
+       steps, and CI is timed pinned to two cores.
+     - The timed CI run in each closing note. Open while benches are added.
+   * - 12
+     - The fallback offset search spans only the 24 mV of the row's limit. A
+       sample with a 60 mV offset resolves normally and reads about 24 mV.
+       With 39 samples of zero mean and 5 mV sigma plus that one, the true
+       figures (mean 1.5 mV, sigma 10.7 mV, mean plus 3 sigma 34 mV) fail both
+       rows, but the clipped ones (0.6 mV, 6.3 mV, 19 mV) pass them.
+     - high
+     - The search spans well beyond the limit (at least 100 mV each way),
+       tries both ends first and exits non-zero unless they give opposite
+       decisions, so a sample outside the range fails instead of reading as
+       the end of the range.
+     - The offset bench's tests with a known offset of 60 mV and one beyond
+       the range. Not yet built (``comparator:*``).

@@ -1,0 +1,375 @@
+# =============================================================================
+# mos.tcl                  multi-finger MOS transistor primitive
+# =============================================================================
+
+proc crescent::mos_defaults {} {
+    return [dict create \
+        device   nfet_01v8 \
+        w        5.0       \
+        l        0.15      \
+        nf       8         \
+        dummies  1         \
+        tap      1         \
+        strap    0.5       \
+    ]
+}
+
+proc crescent::mos_check {parameters} {
+    set parameters [params mos $parameters]
+    set device [tech::device [dict get $parameters device]]
+
+    foreach key {w l strap} {
+        require_on_grid mos $key [dict get $parameters $key]
+    }
+    require_at_least mos w [dict get $parameters w] [dict get $device wmin]
+    require_at_least mos l [dict get $parameters l] [dict get $device lmin]
+    require_integer  mos nf [dict get $parameters nf]
+    require_at_least mos nf [dict get $parameters nf] 1
+    require_flag     mos dummies [dict get $parameters dummies]
+    require_flag     mos tap [dict get $parameters tap]
+    require_at_least mos strap [dict get $parameters strap] [tech::rule m2_width]
+    if {[dict get $parameters dummies] && ![dict get $parameters tap]} {
+        error "crescent: mos dummies are tied off through the end taps, so dummies = 1 needs tap = 1"
+    }
+
+    # Every finger must lie within the latch-up distance of the end taps.
+    if {[dict get $parameters tap]} {
+        set geometry [mos_geometry $parameters]
+        set distance [expr {[dict get $geometry diff_right] / 2.0 + [dict get $geometry tap_near]
+            + [tech::rule tap_enc_licon_end]}]
+        set limit [tech::rule latchup_reach]
+        if {$distance > $limit} {
+            error "crescent: mos row of [dict get $parameters nf] fingers is too long for its end taps (centre [format %.3f $distance] um from a tap contact, limit $limit um)"
+        }
+    }
+    return $parameters
+}
+
+proc crescent::mos_name {parameters} {
+    set device [tech::device [dict get $parameters device]]
+    set name "crescent_mos_[dict get $device short]"
+    append name "_w[size_tag [dict get $parameters w]]"
+    append name "_nf[dict get $parameters nf]"
+    append name "_l[size_tag [dict get $parameters l]]"
+    if {![dict get $parameters dummies]} { append name _nodum }
+    if {![dict get $parameters tap]}     { append name _notap }
+    if {[dict get $parameters strap] != 0.5} {
+        append name "_s[size_tag [dict get $parameters strap]]"
+    }
+    return $name
+}
+
+# -----------------------------------------------------------------------------
+# Geometry
+# -----------------------------------------------------------------------------
+# The row runs along x. The device diffusion spans x from 0 to diff_right and
+# y from 0 to w. Stripe k is source for even k and drain for odd k.
+
+proc crescent::mos_geometry {parameters} {
+    set w  [dict get $parameters w]
+    set l  [dict get $parameters l]
+    set nf [dict get $parameters nf]
+
+    set licon    [tech::rule licon]
+    set contact  [expr {2 * $licon + [tech::rule licon_space]}]
+    set gap      [tech::rule licon_gate_space]
+    set end      [tech::rule diff_enc_licon_end]
+    set pitch    [expr {$l + $contact + 2 * $gap}]
+
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend stripes [expr {$end + $k * $pitch}]
+    }
+    set gates {}
+    for {set j 0} {$j < $nf} {incr j} {
+        lappend gates [expr {[lindex $stripes $j] + $contact + $gap}]
+    }
+    set diff_right [expr {[lindex $stripes end] + $contact + $end}]
+
+    # ends, as distances outward from the device diffusion edges
+    set via1      [tech::rule via1]
+    set via1_end  [tech::rule m1_enc_via1_end]
+    set space     [tech::rule diff_space]
+    set tap_end   [tech::rule tap_enc_licon_end]
+    set side_reach [expr {[tech::rule m2_space] + $via1 + 2 * $via1_end - $end}]
+    set island_far 0.0
+    if {[dict get $parameters dummies]} {
+        set island_far [expr {$space + 2 * ($end + $licon + $gap) + $l}]
+    }
+    set tap_near [snap_up [expr {max($island_far + $space,
+        $side_reach + [tech::rule m1_space] - $tap_end + [tech::rule m1_enc_mcon])}]]
+    set tap_far [expr {$tap_near + $licon + 2 * $tap_end}]
+
+    return [dict create \
+        contact    $contact    \
+        pitch      $pitch      \
+        stripes    $stripes    \
+        gates      $gates      \
+        diff_right $diff_right \
+        side_reach $side_reach \
+        island_far $island_far \
+        tap_near   $tap_near   \
+        tap_far    $tap_far    \
+    ]
+}
+
+# -----------------------------------------------------------------------------
+# Drawing
+# -----------------------------------------------------------------------------
+
+proc crescent::mos_draw {overrides} {
+    set parameters [mos_check $overrides]
+    set name [mos_name $parameters]
+    if {![begin_cell $name]} {
+        return $name
+    }
+
+    set device  [tech::device [dict get $parameters device]]
+    set w       [dict get $parameters w]
+    set l       [dict get $parameters l]
+    set nf      [dict get $parameters nf]
+    set strap   [dict get $parameters strap]
+    set geometry [mos_geometry $parameters]
+    dict with geometry {}
+
+    set diff    [dict get $device diff]
+    set diffc   [dict get $device diffc]
+    set gate    [dict get $device gate]
+
+    set licon      [tech::rule licon]
+    set end        [tech::rule diff_enc_licon_end]
+    set li_end     [tech::rule li_enc_licon_end]
+    set mcon       [tech::rule mcon]
+    set via1       [tech::rule via1]
+    set via1_end   [tech::rule m1_enc_via1_end]
+    set m1_space   [tech::rule m1_space]
+    set m2_space   [tech::rule m2_space]
+    set pc_enc     [tech::rule poly_enc_polyc]
+    set pc_enc_end [tech::rule poly_enc_polyc_end]
+    set pc_dist    [tech::rule polyc_gate_dist]
+    set m1_enc     [tech::rule m1_enc_mcon]
+
+    # Rows above the diffusion are given as offsets from its top edge and
+    # mirrored below its bottom edge by mos_band.
+    set pc_off     $pc_dist
+    set head_off   [expr {$pc_dist + $licon + $pc_enc_end}]
+    set strap_off  [expr {$pc_dist - $m1_enc}]
+    set strap_end  [expr {$strap_off + $via1}]
+    set bus_off    [expr {$strap_end + $m2_space}]
+    set bus_end    [expr {$bus_off + $strap}]
+    set low_edge   [expr {-$head_off}]
+    set high_edge  [expr {$w + $head_off}]
+
+    # device diffusion
+    rect $diff 0 0 $diff_right $w
+
+    # source and drain stripes: two contact columns, stacked mcon and via1
+    set sources {}
+    set drains  {}
+    set k 0
+    foreach x $stripes {
+        set x2  [expr {$x + $contact}]
+        set mid [expr {$x + $contact / 2.0}]
+        rect $diffc $x $end $x2 [expr {$w - $end}]
+        rect li $x [expr {$end - $li_end}] $x2 [expr {$w - $end + $li_end}]
+        rect mcon [expr {$mid - $mcon / 2}] $end [expr {$mid + $mcon / 2}] [expr {$w - $end}]
+        rect m1 $x 0 $x2 $w
+        rect via1 [expr {$mid - $via1 / 2}] $via1_end [expr {$mid + $via1 / 2}] [expr {$w - $via1_end}]
+        if {$k % 2} {
+            rect m2 $x 0 $x2 [expr {$w + $bus_end}]
+            lappend drains $x
+        } else {
+            rect m2 $x [expr {-$bus_end}] $x2 $w
+            lappend sources $x
+        }
+        incr k
+    }
+
+    # gate fingers with contacted heads at both ends
+    set head [expr {max($l, $licon + 2 * $pc_enc)}]
+    set cut  [expr {max($licon, $l - 2 * $pc_enc)}]
+    foreach x $gates {
+        set centre [expr {$x + $l / 2.0}]
+        rect poly $x $low_edge [expr {$x + $l}] $high_edge
+        rect $gate $x 0 [expr {$x + $l}] $w
+        foreach side {top bottom} {
+            lassign [mos_band $w $side [expr {$pc_off - $pc_enc_end}] $head_off] low high
+            rect poly [snap [expr {$centre - $head / 2}]] $low [snap [expr {$centre + $head / 2}]] $high
+            lassign [mos_band $w $side $pc_off [expr {$pc_off + $licon}]] low high
+            rect polyc [snap [expr {$centre - $cut / 2}]] $low [snap [expr {$centre + $cut / 2}]] $high
+        }
+    }
+
+    # gate straps: li and m1 over the heads, joined by m2 side bars
+    set first_centre [expr {[lindex $gates 0] + $l / 2.0}]
+    set last_centre  [expr {[lindex $gates end] + $l / 2.0}]
+    set side_width [expr {$via1 + 2 * $via1_end}]
+    set side_left  [expr {[lindex $stripes 0] - $m2_space - $side_width}]
+    set side_right [expr {[lindex $stripes end] + $contact + $m2_space + $side_width}]
+    foreach side {top bottom} {
+        lassign [mos_band $w $side $pc_off [expr {$pc_off + $licon}]] low high
+        rect li [snap [expr {$first_centre - $cut / 2 - $li_end}]] $low \
+            [snap [expr {$last_centre + $cut / 2 + $li_end}]] $high
+        rect mcon [snap [expr {$first_centre - $mcon / 2}]] $low \
+            [snap [expr {$last_centre + $mcon / 2}]] $high
+        lassign [mos_band $w $side $strap_off $strap_end] low high
+        rect m1 $side_left $low $side_right $high
+        rect via1 [expr {$side_left + $via1_end}] $low [expr {$side_left + $via1_end + $via1}] $high
+        rect via1 [expr {$side_right - $via1_end - $via1}] $low [expr {$side_right - $via1_end}] $high
+    }
+    set side_low  [expr {-$strap_end}]
+    set side_high [expr {$w + $strap_end}]
+    rect m2 $side_left $side_low [expr {$side_left + $side_width}] $side_high
+    rect m2 [expr {$side_right - $side_width}] $side_low $side_right $side_high
+
+    # drain bus above the row, source bus below
+    set drain_bus  [list [lindex $drains 0] [expr {$w + $bus_off}] \
+        [expr {[lindex $drains end] + $contact}] [expr {$w + $bus_end}]]
+    set source_bus [list [lindex $sources 0] [expr {-$bus_end}] \
+        [expr {[lindex $sources end] + $contact}] [expr {-$bus_off}]]
+    rect m2 {*}$drain_bus
+    rect m2 {*}$source_bus
+
+    # dummies and taps at both ends
+    set rows [dict create pc_low [expr {$w + $pc_off}] pc_high [expr {$w + $pc_off + $licon}] \
+        low_edge $low_edge high_edge $high_edge]
+    foreach side {left right} {
+        set outer($side) [mos_end $parameters $device $geometry $side $rows]
+    }
+
+    # p-type devices sit in one n-well with their taps
+    set well [dict get $device well]
+    if {$well ne ""} {
+        set enclosure [tech::rule nwell_enc_diff]
+        if {[dict get $parameters tap]} {
+            set low $low_edge
+            set high $high_edge
+        } else {
+            set low 0.0
+            set high $w
+        }
+        rect $well [expr {$outer(left) - $enclosure}] [expr {$low - $enclosure}] \
+            [expr {$outer(right) + $enclosure}] [expr {$high + $enclosure}]
+    }
+
+    # ports
+    pin D m2 {*}$drain_bus
+    pin G m1 $side_left [expr {$w + $strap_off}] $side_right [expr {$w + $strap_end}]
+    pin S m2 {*}$source_bus
+    if {[dict get $parameters tap]} {
+        set tap_end [tech::rule tap_enc_licon_end]
+        pin B m1 {*}[mos_tap_m1 [expr {$outer(left) + $tap_end}] $low_edge $high_edge]
+    }
+
+    return [end_cell $name]
+}
+
+# One end of the row: an optional dummy finger on its own diffusion, tied to
+# the tap, and an optional tap column. Returns the outermost diffusion edge.
+proc crescent::mos_end {parameters device geometry side rows} {
+    set w     [dict get $parameters w]
+    set l     [dict get $parameters l]
+    set diff  [dict get $device diff]
+    set diffc [dict get $device diffc]
+    set gate  [dict get $device gate]
+
+    set licon      [tech::rule licon]
+    set end        [tech::rule diff_enc_licon_end]
+    set gap        [tech::rule licon_gate_space]
+    set space      [tech::rule diff_space]
+    set li_end     [tech::rule li_enc_licon_end]
+    set gate_ext   [tech::rule gate_ext]
+    set pc_enc     [tech::rule poly_enc_polyc]
+    set pc_enc_end [tech::rule poly_enc_polyc_end]
+
+    set diff_right [dict get $geometry diff_right]
+    dict with rows {}
+
+    # distances measured outward from the device diffusion edge
+    if {$side eq "left"} {
+        set origin 0.0
+        set direction -1
+    } else {
+        set origin $diff_right
+        set direction 1
+    }
+    set span [list apply {{origin direction a b} {
+        set x1 [expr {$origin + $direction * $a}]
+        set x2 [expr {$origin + $direction * $b}]
+        return [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]]
+    }} $origin $direction]
+
+    set reach 0.0
+    set li_inner {}
+    if {[dict get $parameters dummies]} {
+        set inner_contact [expr {$space + $end}]
+        set gate_near     [expr {$inner_contact + $licon + $gap}]
+        set gate_far      [expr {$gate_near + $l}]
+        set outer_contact [expr {$gate_far + $gap}]
+        set island_far    [expr {$outer_contact + $licon + $end}]
+
+        lassign [{*}$span $space $island_far] x1 x2
+        rect $diff $x1 0 $x2 $w
+        foreach offset [list $inner_contact $outer_contact] {
+            lassign [{*}$span $offset [expr {$offset + $licon}]] x1 x2
+            rect $diffc $x1 $end $x2 [expr {$w - $end}]
+            rect li $x1 [expr {$end - $li_end}] $x2 $pc_high
+        }
+        lassign [{*}$span $gate_near $gate_far] x1 x2
+        set centre [expr {($x1 + $x2) / 2.0}]
+        set head [expr {max($l, $licon + 2 * $pc_enc)}]
+        set cut  [expr {max($licon, $l - 2 * $pc_enc)}]
+        rect poly $x1 [expr {-$gate_ext}] $x2 $high_edge
+        rect $gate $x1 0 $x2 $w
+        rect poly [snap [expr {$centre - $head / 2}]] [expr {$pc_low - $pc_enc_end}] \
+            [snap [expr {$centre + $head / 2}]] $high_edge
+        rect polyc [snap [expr {$centre - $cut / 2}]] $pc_low \
+            [snap [expr {$centre + $cut / 2}]] $pc_high
+        lassign [{*}$span $inner_contact [expr {$outer_contact + $licon}]] x1 x2
+        rect li $x1 $pc_low $x2 $pc_high
+        set reach $island_far
+        set li_inner $inner_contact
+    }
+
+    if {[dict get $parameters tap]} {
+        set tap  [dict get $device tap]
+        set tapc [dict get $device tapc]
+        set tap_end [tech::rule tap_enc_licon_end]
+        set near [dict get $geometry tap_near]
+        set far  [dict get $geometry tap_far]
+        lassign [{*}$span $near $far] x1 x2
+        set low  $low_edge
+        set high $high_edge
+        rect $tap $x1 $low $x2 $high
+        lassign [{*}$span [expr {$near + $tap_end}] [expr {$near + $tap_end + $licon}]] c1 c2
+        rect $tapc $c1 [expr {$low + $tap_end}] $c2 [expr {$high - $tap_end}]
+        rect li $c1 [expr {$low + $tap_end - $li_end}] $c2 [expr {$high - $tap_end + $li_end}]
+        rect mcon $c1 [expr {$low + $tap_end}] $c2 [expr {$high - $tap_end}]
+        rect m1 {*}[mos_tap_m1 $c1 $low $high]
+        if {$li_inner ne ""} {
+            lassign [{*}$span $li_inner [expr {$near + $tap_end + $licon}]] x1 x2
+            rect li $x1 $pc_low $x2 $pc_high
+        }
+        set reach $far
+    }
+    return [expr {$origin + $direction * $reach}]
+}
+
+# A y range given as offsets above the diffusion's top edge, or the same
+# range mirrored below its bottom edge.
+proc crescent::mos_band {w side first last} {
+    if {$side eq "top"} {
+        return [list [expr {$w + $first}] [expr {$w + $last}]]
+    }
+    return [list [expr {-$last}] [expr {-$first}]]
+}
+
+# The m1 over a tap contact column whose left edge is at x.
+proc crescent::mos_tap_m1 {x low high} {
+    set licon   [tech::rule licon]
+    set tap_end [tech::rule tap_enc_licon_end]
+    set m1_enc  [tech::rule m1_enc_mcon]
+    set m1_end  [tech::rule m1_enc_mcon_end]
+    return [list [expr {$x - $m1_enc}] [expr {$low + $tap_end - $m1_end}] \
+        [expr {$x + $licon + $m1_enc}] [expr {$high - $tap_end + $m1_end}]]
+}

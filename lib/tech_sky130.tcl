@@ -1,0 +1,192 @@
+# =============================================================================
+# tech_sky130.tcl          SKY130 layers, rules and devices
+# =============================================================================
+
+namespace eval crescent::tech {
+    variable name    sky130A
+    variable grid    0.005
+    variable grid_nm 5
+
+    # ngspice model library, under PDK_ROOT
+    variable model_library {sky130A libs.tech combined sky130.lib.spice}
+
+    # -------------------------------------------------------------------------
+    # Layers (library role -> Magic type)
+    # -------------------------------------------------------------------------
+    variable layers [dict create \
+        nwell        nwell      \
+        ndiff        ndiff      \
+        pdiff        pdiff      \
+        ndiffc       ndiffc     \
+        pdiffc       pdiffc     \
+        ptap         psd        \
+        ntap         nsd        \
+        ptapc        psc        \
+        ntapc        nsc        \
+        poly         poly       \
+        polyc        pc         \
+        nfet         nfet       \
+        pfet         pfet       \
+        pfetlvt      pfetlvt    \
+        li           locali     \
+        mcon         viali      \
+        m1           metal1     \
+        via1         via1       \
+        m2           metal2     \
+        via2         via2       \
+        m3           metal3     \
+        mim          mimcap     \
+        mimc         mimcc      \
+        via3         via3       \
+        m4           metal4     \
+        via4         via4       \
+        m5           metal5     \
+    ]
+
+    # -------------------------------------------------------------------------
+    # Rules in um, as Magic's sky130A deck draws them
+    # -------------------------------------------------------------------------
+    # latchup_reach is measured from a tap contact. The latch-up rules allow
+    # 15 um, but Magic's full deck grows tap contacts by only 14.915 um.
+    #
+    # Cut sizes are Magic's drawn contact areas: a via1 area of 0.26 um holds
+    # a 0.15 um cut with its 0.055 um border, so its enclosures here are the
+    # extra metal beyond that area.
+    variable rules [dict create \
+        diff_width          0.15  \
+        diff_space          0.27  \
+        diff_gate_ext       0.25  \
+        gate_ext            0.13  \
+        poly_width          0.15  \
+        poly_space          0.21  \
+        poly_diff_space     0.075 \
+        licon               0.17  \
+        licon_space         0.17  \
+        diff_enc_licon      0.04  \
+        diff_enc_licon_end  0.06  \
+        tap_enc_licon_end   0.12  \
+        licon_gate_space    0.06  \
+        poly_enc_polyc      0.05  \
+        poly_enc_polyc_end  0.08  \
+        polyc_diff_space    0.19  \
+        polyc_gate_dist     0.27  \
+        li_width            0.17  \
+        li_space            0.17  \
+        li_enc_licon_end    0.08  \
+        mcon                0.17  \
+        mcon_space          0.19  \
+        m1_enc_mcon         0.03  \
+        m1_enc_mcon_end     0.06  \
+        m1_width            0.14  \
+        m1_space            0.14  \
+        via1                0.26  \
+        via1_space          0.06  \
+        m1_enc_via1_end     0.03  \
+        m2_enc_via1_end     0.03  \
+        m2_width            0.14  \
+        m2_space            0.14  \
+        via2                0.28  \
+        via2_space          0.12  \
+        m2_enc_via2_end     0.045 \
+        m3_enc_via2         0.025 \
+        m3_width            0.30  \
+        m3_space            0.30  \
+        via3                0.32  \
+        via3_space          0.08  \
+        m3_enc_via3_end     0.03  \
+        m4_enc_via3         0.005 \
+        m4_width            0.30  \
+        m4_space            0.30  \
+        m4_wide_space       0.40  \
+        m4_wide_halo        0.40  \
+        via4                1.18  \
+        via4_space          0.42  \
+        m5_enc_via4         0.12  \
+        m5_width            1.60  \
+        m5_space            1.60  \
+        nwell_width         0.84  \
+        nwell_space         1.27  \
+        nwell_enc_diff      0.18  \
+        nwell_ndiff_space   0.34  \
+        nwell_ptap_space    0.13  \
+        mim_min             1.00  \
+        mim_max             30.0  \
+        mim_space           0.84  \
+        m3_enc_mim          0.14  \
+        mim_enc_mimc        0.08  \
+        mimc                0.32  \
+        mimc_space          0.08  \
+        m4_enc_mimc_end     0.005 \
+        mim_via3_space      0.08  \
+        mim_via2_space      0.10  \
+        mim_m3_space        1.34  \
+        latchup_reach       14.9  \
+        tap_enc_licon       0.0   \
+        nwell_enc_ntap      0.18  \
+        m1_space_huge       0.28  \
+    ]
+
+    # -------------------------------------------------------------------------
+    # Transistors
+    # -------------------------------------------------------------------------
+    # wmin and lmin are the smallest sizes that the kit's models bin.
+    variable devices [dict create \
+        nfet_01v8 [dict create \
+            model    sky130_fd_pr__nfet_01v8 \
+            polarity n  gate nfet     diff ndiff  diffc ndiffc \
+            tap ptap    tapc ptapc    well {}     short n \
+            wmin 0.42   lmin 0.15]    \
+        pfet_01v8 [dict create \
+            model    sky130_fd_pr__pfet_01v8 \
+            polarity p  gate pfet     diff pdiff  diffc pdiffc \
+            tap ntap    tapc ntapc    well nwell  short p \
+            wmin 0.42   lmin 0.15]    \
+        pfet_01v8_lvt [dict create \
+            model    sky130_fd_pr__pfet_01v8_lvt \
+            polarity p  gate pfetlvt  diff pdiff  diffc pdiffc \
+            tap ntap    tapc ntapc    well nwell  short plvt \
+            wmin 0.42   lmin 0.35]    \
+    ]
+
+    # -------------------------------------------------------------------------
+    # Capacitors
+    # -------------------------------------------------------------------------
+    variable capacitors [dict create \
+        cap_mim_m3_1 [dict create \
+            model  sky130_fd_pr__cap_mim_m3_1 \
+            bottom m3  top m4  dielectric mim  contact mimc \
+            min 2.0  max 30.0] \
+    ]
+}
+
+proc crescent::tech::layer {role} {
+    variable layers
+    if {![dict exists $layers $role]} {
+        error "crescent: no layer '$role' in the $crescent::tech::name tech"
+    }
+    return [dict get $layers $role]
+}
+
+proc crescent::tech::rule {name} {
+    variable rules
+    if {![dict exists $rules $name]} {
+        error "crescent: no rule '$name' in the $crescent::tech::name tech"
+    }
+    return [dict get $rules $name]
+}
+
+proc crescent::tech::device {name} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        error "crescent: unknown device '$name' (known: [dict keys $devices])"
+    }
+    return [dict get $devices $name]
+}
+
+proc crescent::tech::capacitor {name} {
+    variable capacitors
+    if {![dict exists $capacitors $name]} {
+        error "crescent: unknown capacitor '$name' (known: [dict keys $capacitors])"
+    }
+    return [dict get $capacitors $name]
+}

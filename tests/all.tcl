@@ -1,0 +1,75 @@
+# =============================================================================
+# all.tcl                  runs every own test file
+# =============================================================================
+# tcltest files (*.test) run in tclsh and must report at least one test with
+# none failed or skipped. Magic test scripts (*_magic.tcl) run in Magic in
+# batch and must end with the line "crescent-test: pass", because a Tcl error
+# in Magic leaves it at its prompt and it then exits with status 0.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+cd $root
+
+if {![info exists ::env(PDK_ROOT)]} {
+    puts stderr "all.tcl: PDK_ROOT is not set"
+    exit 1
+}
+set magic_rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+set failures {}
+set count  0
+set passed_cases 0
+set failed_cases 0
+
+# -----------------------------------------------------------------------------
+# tcltest files
+# -----------------------------------------------------------------------------
+
+foreach test_file [lsort [glob -nocomplain -directory $here *.test]] {
+    incr count
+    set name [file tail $test_file]
+    set status [catch {exec [info nameofexecutable] $test_file 2>@1} output]
+    puts $output
+    set pattern {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
+    if {![regexp $pattern $output -> total passed skipped failed]} {
+        lappend failures "$name: no tcltest summary (status $status)"
+        incr failed_cases
+        continue
+    }
+    incr passed_cases $passed
+    incr failed_cases [expr {$total - $passed}]
+    if {$total == 0 || $failed > 0 || $skipped > 0 || $passed != $total} {
+        lappend failures "$name: $total tests, $failed failed, $skipped skipped"
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Magic test scripts
+# -----------------------------------------------------------------------------
+
+foreach script [lsort [glob -nocomplain -directory $here *_magic.tcl]] {
+    incr count
+    set name [file tail $script]
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $magic_rc $script < /dev/null 2>@1
+    } output]
+    set lines [split [string trim $output] \n]
+    foreach line $lines {
+        if {[string match "crescent-test:*" $line]} { puts $line }
+    }
+    if {$status || [lindex $lines end] ne "crescent-test: pass"} {
+        puts $output
+        lappend failures "$name: did not end with a pass (status $status)"
+        incr failed_cases
+    } else {
+        incr passed_cases
+    }
+}
+
+if {$count == 0} {
+    lappend failures "no test files found in $here"
+    incr failed_cases
+}
+foreach failure $failures { puts "FAILED $failure" }
+puts "\ntests: $passed_cases passed, $failed_cases failed"
+exit [expr {[llength $failures] > 0}]

@@ -1,0 +1,72 @@
+# crescent-cells
+
+## 1. Design
+
+crescent-cells is a library of layout primitives for SKY130 (sky130A), written as Magic Tcl procedures in the package `crescent`. Each procedure draws one parameterised cell and writes it to its own `.mag` file, and Magic writes the GDS. The library is proved on a 2.4 GHz cascode LNA and on the StrongARM and continuous-time comparators of a wake-up receiver. Every block is drawn only from the primitives, is clean in the kit's DRC and in LVS, and must meet its specification after extraction over corners and mismatch.
+
+The primitives built so far are listed below. A cell is named from its parameters, for example `crescent_mos_n_w5_nf8_l0p15`.
+
+| primitive | drawing | extracted device |
+|---|---|---|
+| `mos` | multi-finger nfet_01v8, pfet_01v8 or pfet_01v8_lvt with two contact columns in every source and drain stripe, mcon and via1 stacked to metal2 straps, gate contacted at both ends of every finger, optional dummy fingers and end taps tied to B | one FET a finger, dummies dropped as shorted |
+| `guard_ring` | closed p+ tap ring (tap, licon, li1, mcon, met1) around a drawn cell, optionally with an n-well ring outside | none, the ring is a wire |
+| `mim_array` | rows by columns of cap_mim_m3_1 units, bottom plates joined on met3 and top plates on met4 | sky130_fd_pr__cap_mim_m3_1 a unit |
+
+The octagonal spiral, the interdigitated pair, the cascode mirror, the res_xhigh_po serpentine and the pnp_05v5 array follow, with the LNA and the comparators. What is still unbuilt stands in `signoff/pending`.
+
+## 2. Use
+
+A procedure is called inside Magic after the package is loaded.
+
+```tcl
+lappend auto_path lib
+package require crescent
+set crescent::outdir build/mag
+set cell [crescent::mos_draw {device nfet_01v8 w 5 nf 8 l 0.15}]
+```
+
+Each primitive has `crescent::NAME_defaults`, `crescent::NAME_check` (rejects an illegal parameter with an error that names it) and `crescent::NAME_draw`. Every layer name and rule value comes from `lib/tech_sky130.tcl`, the only kit-specific file.
+
+## 3. Set-up and commands
+
+The tools come with the machine image, and `PDK_ROOT` must hold sky130A.
+
+| tool | use |
+|---|---|
+| Magic 8.3 | layout, GDS, extraction |
+| netgen | LVS, run by `signoff` |
+| ngspice 45 | benches, with `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| Tcl 8.6 with tcllib | library, benches and tests (tcltest) |
+| python3 with numpy | own checks on numbers and layouts |
+| `signoff` | the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
+
+Two commands do all the work on a fresh machine.
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and GDS from source and runs `signoff run` on every configuration |
+| `make test` | builds, runs the own tests (`tclsh tests/all.tcl`) and then `signoff run` on every configuration |
+
+`.ci/run` runs `make test` and prints `signoff/pending`.
+
+## 4. Sign-off
+
+Each design has a configuration `signoff/NAME.toml` that includes the locked specification `signoff/NAME.limits.toml`, copied unchanged. `signoff run` runs the kit's DRC decks, LVS, extraction and the benches on the extracted netlists. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
+
+## 5. Sign-off exceptions
+
+None.
+
+## 6. Repository
+
+The table gives the folders.
+
+| path | contents |
+|---|---|
+| `lib/` | the package `crescent`: `tech_sky130.tcl` and one file a primitive |
+| `primitives/` | `build.tcl` (test instances), `cells/` (LVS schematics), `benches/` |
+| `signoff/` | configurations, locked limits files and `pending` |
+| `tests/` | tcltest files, Magic test scripts, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` |
+| `doc/` | `design_review.rst` and reports |
+| `build/` | everything generated, ignored by git |
