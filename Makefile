@@ -11,7 +11,7 @@ TCLSH   := tclsh
 CONFIGS := primitives
 LIBRARY := $(wildcard lib/*.tcl)
 
-.PHONY: all build layouts check-tests signoff test clean
+.PHONY: all build layouts check-tests check-spiral signoff test clean
 
 all: build signoff
 
@@ -33,6 +33,10 @@ build/primitives.cells: $(LIBRARY) primitives/build.tcl
 check-tests: build
 	$(TCLSH) tests/all.tcl
 
+# Stands in for the spiral_r row, which Magic's extraction cannot hold.
+check-spiral: build
+	$(TCLSH) tools/spiral_r_check.tcl $$(grep '^crescent_spiral_' build/primitives.cells)
+
 # -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
@@ -42,7 +46,7 @@ signoff: build
 	    signoff run signoff/$$config.toml || exit 1; \
 	done
 
-test: check-tests signoff
+test: check-tests check-spiral signoff
 
 clean:
 	rm -rf build

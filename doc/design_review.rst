@@ -35,8 +35,9 @@ The table lists every finding with its current status.
      - high
      - The octagon pair K1 = 2.25, K2 = 3.55, and a test with the pair swapped
        that must fail.
-     - The spiral model's hand-calculation test at three geometries. Not yet
-       written (``own:spiral-model``).
+     - ``tests/spiral_model.test``: the model against modified Wheeler with
+       the octagon pair at three geometries within 15 %, and the swapped pair
+       failing the same comparison. Covered.
    * - 2
      - A series R of 0.029 ohm/sq typed into the spiral model is Magic's
        extraction value, not the kit's res_generic_m5 (0.0275 ohm/sq at
@@ -45,8 +46,11 @@ The table lists every finding with its current status.
      - medium
      - The series R is the kit device at the extracted width and length, with
        rsh, dw and tc1 read from the kit files.
-     - The spiral_r row and the hot crossing. Not yet built
-       (``primitives:spec:spiral_r``, ``own:crossings``).
+     - The series R of ``lib/spiral_model.tcl`` reads rsh, dw, tc1 and tc2
+       from the kit, and its tests hold it to ngspice runs of the kit device
+       at 27 and 85 degC. The spiral_r row itself stays open for a tool fault
+       (item 13, ``primitives:spec:spiral_r``), and the hot crossing is not
+       run yet (``own:crossings``).
    * - 3
      - Replacing only the res_generic_m5 of each spiral by a full pi model
        counts the winding capacitance twice. S21 of the sized core fell from
@@ -55,7 +59,8 @@ The table lists every finding with its current status.
      - The own extraction erases the windings and adds the model's C once.
        Benches insert only the inductance.
      - The own-extraction test of C on each spiral's nets. Not yet written
-       (``own:pex``).
+       (``own:pex``). Since item 13, the own extraction must also erase the
+       plain met5 joints of each winding, or their C is counted twice.
    * - 4
      - Magic's resistance extraction stops with a segmentation fault on a cell
        with a met5 or met4 resistor marker, so the LNA cannot use "rc".
@@ -64,7 +69,9 @@ The table lists every finding with its current status.
        (``extracted``), held by ``signoff`` to the schematic and to half of
        Magic's capacitance.
      - ``make pex``, its tests and the pex item of the LNA run. Not yet
-       written (``own:pex``, ``lna:*``).
+       written (``own:pex``, ``lna:*``). The fault was seen again on the
+       spiral test cells ("rc" ended with exit status -11), which are
+       therefore extracted with "c".
    * - 5
      - With Cadd at 70 % of the gate capacitance, M1 at half its fingers still
        matches (worst in-band S11 -10.3 to -11.2 dB over the nine points) and
@@ -148,3 +155,18 @@ The table lists every finding with its current status.
        the end of the range.
      - The offset bench's tests with a known offset of 60 mV and one beyond
        the range. Not yet built (``comparator:*``).
+   * - 13
+     - Found while drawing the spiral, not by a review. Magic 8.3.629 gives a
+       res_generic_m5 body that holds a slope -1 diagonal a negative width and
+       about twice its length (a mirrored L-bend read w = -2834.8k and
+       l = 138.53 for 67.28 um), so a winding drawn wholly as rm5 extracts
+       to a resistor of the wrong size and fails LVS.
+     - high
+     - The slope -1 diagonals are drawn as plain met5 joints, and each rm5
+       piece turns through one slope +1 diagonal, which Magic measures along
+       the centre line. The extracted device then holds 76 % of the winding,
+       so the spiral_r row cannot hold the whole series R.
+     - ``primitives:spec:spiral_r`` stays open with a ``tool:`` reason, and
+       ``make check-spiral`` holds the extracted pieces to the model's R of
+       the same pieces within the row's 10 %. Covered as far as the tool
+       allows.

@@ -180,5 +180,8 @@ proc crescent::box_bounds {} {
 source [file join $crescent::libdir mos.tcl]
 source [file join $crescent::libdir guard_ring.tcl]
 source [file join $crescent::libdir mim_array.tcl]
+source [file join $crescent::libdir spiral.tcl]
+source [file join $crescent::libdir spiral_model.tcl]
+source [file join $crescent::libdir spiral_netlist.tcl]
 
 package provide crescent $crescent::version

@@ -41,6 +41,7 @@ namespace eval crescent::tech {
         m4           metal4     \
         via4         via4       \
         m5           metal5     \
+        rm5          rm5        \
     ]
 
     # -------------------------------------------------------------------------
@@ -157,6 +158,25 @@ namespace eval crescent::tech {
             bottom m3  top m4  dielectric mim  contact mimc \
             min 2.0  max 30.0] \
     ]
+
+    # -------------------------------------------------------------------------
+    # Interconnect models and extraction names (spiral model)
+    # -------------------------------------------------------------------------
+    # Magic tech file, under PDK_ROOT
+    variable magic_techfile {sky130A libs.tech magic sky130A.tech}
+
+    # ngspice resistor models of a metal or via, by library role
+    variable interconnect_models [dict create \
+        m4    sky130_fd_pr__res_generic_m4 \
+        m5    sky130_fd_pr__res_generic_m5 \
+        via4  mrcvia4                      \
+    ]
+
+    # type list and plane of each metal in Magic's extract section
+    variable extract_names [dict create \
+        m4    {allm4 metal4} \
+        m5    {allm5 metal5} \
+    ]
 }
 
 proc crescent::tech::layer {role} {
@@ -189,4 +209,20 @@ proc crescent::tech::capacitor {name} {
         error "crescent: unknown capacitor '$name' (known: [dict keys $capacitors])"
     }
     return [dict get $capacitors $name]
+}
+
+proc crescent::tech::interconnect_model {role} {
+    variable interconnect_models
+    if {![dict exists $interconnect_models $role]} {
+        error "crescent: no interconnect model for '$role' in the $crescent::tech::name tech"
+    }
+    return [dict get $interconnect_models $role]
+}
+
+proc crescent::tech::extract_name {role} {
+    variable extract_names
+    if {![dict exists $extract_names $role]} {
+        error "crescent: no extract name for '$role' in the $crescent::tech::name tech"
+    }
+    return [dict get $extract_names $role]
 }

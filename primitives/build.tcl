@@ -24,6 +24,15 @@ if {[catch {
     set mim  [crescent::mim_array_draw {rows 3 columns 3 w 10 l 10}]
     set cells [list $nfet $pfet $ring $mim]
 
+    # spirals near the LNA's Ls, Lg and Ld
+    foreach shape {
+        {turns 2 diameter 160 width 10 spacing 2}
+        {turns 3 diameter 250 width 10 spacing 2}
+        {turns 4 diameter 230 width 8  spacing 2}
+    } {
+        lappend cells [crescent::spiral_draw $shape]
+    }
+
     # -------------------------------------------------------------------------
     # GDS, one file a cell
     # -------------------------------------------------------------------------

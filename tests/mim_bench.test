@@ -93,11 +93,11 @@ test mim-bench-read-8 {a missing log fails} -body {
 } -returnCodes error -match glob -result {*no ngspice log*}
 
 test mim-bench-ports-1 {ports of the netlist subcircuit in order} {
-    mimbench::ports [case crescent_mim_r1_c1_w10_l10.spice] crescent_mim_r1_c1_w10_l10
+    benchkit::ports [case crescent_mim_r1_c1_w10_l10.spice] crescent_mim_r1_c1_w10_l10
 } {top bottom}
 
 test mim-bench-ports-2 {a netlist without the cell fails} -body {
-    mimbench::ports [case crescent_mim_r1_c1_w10_l10.spice] crescent_mim_r3_c3_w10_l10
+    benchkit::ports [case crescent_mim_r1_c1_w10_l10.spice] crescent_mim_r3_c3_w10_l10
 } -returnCodes error -match glob -result {*no subcircuit crescent_mim_r3_c3_w10_l10*}
 
 # -----------------------------------------------------------------------------

@@ -5,47 +5,11 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root lib]
 package require crescent
+source [file join $root primitives benches common.tcl]
 
 namespace eval mimbench {
     variable frequency 1e6
     variable tag       mim_c_farad
-}
-
-# -----------------------------------------------------------------------------
-# Inputs
-# -----------------------------------------------------------------------------
-
-proc mimbench::input {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc mimbench::input_file {name} {
-    set path [input $name]
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$name names no readable file ($path)"
-    }
-    return $path
-}
-
-# Ports of the cell's subcircuit in the extracted netlist, in order.
-proc mimbench::ports {netlist cell} {
-    set channel [open $netlist r]
-    set text [regsub -all {\n\+} [read $channel] " "]
-    close $channel
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt]
-                && [lindex $words 1] eq $cell} {
-            return [lmap word [lrange $words 2 end] {
-                if {[string first = $word] >= 0} { break }
-                set word
-            }]
-        }
-    }
-    error "no subcircuit $cell in $netlist"
 }
 
 # -----------------------------------------------------------------------------
@@ -80,60 +44,10 @@ proc mimbench::write_deck {path header netlist cell} {
     close $channel
 }
 
-# ngspice output goes to the log and never to stdout, where signoff would read
-# any "name = number" line as a figure. CRESCENT_NGSPICE replaces the command
-# for the bench's own tests.
-proc mimbench::simulate {directory deck log} {
-    set command ngspice
-    if {[info exists ::env(CRESCENT_NGSPICE)] && $::env(CRESCENT_NGSPICE) ne ""} {
-        set command $::env(CRESCENT_NGSPICE)
-    }
-    # one thread, kept beside any init lines that signoff wrote
-    set init_path [file join $directory .spiceinit]
-    set init_text ""
-    if {[file exists $init_path]} {
-        set channel [open $init_path r]
-        set init_text [read $channel]
-        close $channel
-    }
-    if {![regexp -line {^\s*set\s+num_threads\s*=\s*1\s*$} $init_text]} {
-        set channel [open $init_path a]
-        puts $channel "set num_threads=1"
-        close $channel
-    }
-
-    set here [pwd]
-    cd $directory
-    set status [catch {exec {*}$command -b -o $log $deck 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed on $deck: [string trim $output]"
-    }
-}
-
 # The capacitance in F from an ngspice log; anything else is an error.
 proc mimbench::read_result {log} {
     variable tag
-    if {![file isfile $log]} {
-        error "no ngspice log $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line]} {
-            error "ngspice reported: [string trim $line]"
-        }
-    }
-    set values [regexp -all -inline -line "^$tag\\s+(\\S+)\\s*\$" $text]
-    if {[llength $values] != 2} {
-        error "expected one '$tag' line in $log, found [expr {[llength $values] / 2}]"
-    }
-    set value [lindex $values 1]
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-        error "'$tag' in $log is not a finite number ($value)"
-    }
+    set value [benchkit::tagged $log $tag]
     if {$value <= 0 || $value > 1e-6} {
         error "'$tag' in $log is not a plausible capacitance ($value F)"
     }
@@ -152,11 +66,11 @@ proc mimbench::main {arguments} {
     set parameters [crescent::mim_array_parse_name $cell]
     set c_model [crescent::mim_array_capacitance $parameters]
 
-    set header    [input_file SIGNOFF_HEADER]
-    set netlist   [input_file SIGNOFF_NETLIST]
-    set directory [file normalize [input SIGNOFF_DIR]]
+    set header    [benchkit::input_file SIGNOFF_HEADER]
+    set netlist   [benchkit::input_file SIGNOFF_NETLIST]
+    set directory [file normalize [benchkit::input SIGNOFF_DIR]]
     file mkdir $directory
-    set ports [ports $netlist $cell]
+    set ports [benchkit::ports $netlist $cell]
     if {[llength $ports] != 2} {
         error "$cell has ports '$ports' in $netlist, expected exactly top and bottom"
     }
@@ -165,7 +79,7 @@ proc mimbench::main {arguments} {
     set log  [file join $directory mim.log]
     file delete $log
     write_deck $deck [file normalize $header] [file normalize $netlist] $cell
-    simulate $directory $deck $log
+    benchkit::ngspice $directory $deck $log
     set c_sim [read_result $log]
 
     puts [format "c_err_pct = %.4f" [expr {100.0 * ($c_sim - $c_model) / $c_model}]]

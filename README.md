@@ -11,8 +11,9 @@ The primitives built so far are listed below. A cell is named from its parameter
 | `mos` | multi-finger nfet_01v8, pfet_01v8 or pfet_01v8_lvt with two contact columns in every source and drain stripe, mcon and via1 stacked to metal2 straps, gate contacted at both ends of every finger, optional dummy fingers and end taps tied to B | one FET a finger, dummies dropped as shorted |
 | `guard_ring` | closed p+ tap ring (tap, licon, li1, mcon, met1) around a drawn cell, optionally with an n-well ring outside | none, the ring is a wire |
 | `mim_array` | rows by columns of cap_mim_m3_1 units, bottom plates joined on met3 and top plates on met4 | sky130_fd_pr__cap_mim_m3_1 a unit |
+| `spiral` | octagonal met5 spiral with a met4 underpass through via4, the winding marked as met5 resistor (rm5) except its slope -1 diagonals | sky130_fd_pr__res_generic_m5 pieces in series |
 
-The octagonal spiral, the interdigitated pair, the cascode mirror, the res_xhigh_po serpentine and the pnp_05v5 array follow, with the LNA and the comparators. What is still unbuilt stands in `signoff/pending`.
+The spiral has a lumped pi model (`lib/spiral_model.tcl`, described in `doc/spiral_model.md`), and `crescent::spiral_insert` puts each spiral's inductance in series with its extracted resistor in a netlist. The interdigitated pair, the cascode mirror, the res_xhigh_po serpentine and the pnp_05v5 array follow, with the LNA and the comparators. What is still unbuilt stands in `signoff/pending`.
 
 ## 2. Use
 
@@ -46,7 +47,7 @@ Two commands do all the work on a fresh machine.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and GDS from source and runs `signoff run` on every configuration |
-| `make test` | builds, runs the own tests (`tclsh tests/all.tcl`) and then `signoff run` on every configuration |
+| `make test` | builds, runs the own tests (`tclsh tests/all.tcl`) and `make check-spiral`, and then `signoff run` on every configuration |
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
@@ -56,7 +57,9 @@ Each design has a configuration `signoff/NAME.toml` that includes the locked spe
 
 ## 5. Sign-off exceptions
 
-None.
+One row is open because of the extraction tool. Magic 8.3.629, which `signoff` extracts with, gives a res_generic_m5 body that holds a slope -1 diagonal a negative width and about twice its length. The spiral therefore draws those diagonals as plain met5, and the extracted resistor holds about 76 % of the winding. The spiral_r row, which compares the extracted resistance with the model's whole series R, reads about -24 % and stays in `signoff/pending` with a reason starting `tool:`. `make check-spiral` stands in for it and holds the extracted pieces to the model's resistance of the same pieces within the row's 10 %.
+
+Magic's resistance extraction ("rc") stops with a segmentation fault on a cell that holds rm5, so the spiral cells are extracted with "c".
 
 ## 6. Repository
 
@@ -66,6 +69,7 @@ The table gives the folders.
 |---|---|
 | `lib/` | the package `crescent`: `tech_sky130.tcl` and one file a primitive |
 | `primitives/` | `build.tcl` (test instances), `cells/` (LVS schematics), `benches/` |
+| `tools/` | own checks and table generators |
 | `signoff/` | configurations, locked limits files and `pending` |
 | `tests/` | tcltest files, Magic test scripts, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` |
 | `doc/` | `design_review.rst` and reports |
