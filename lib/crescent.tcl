@@ -183,5 +183,9 @@ source [file join $crescent::libdir mim_array.tcl]
 source [file join $crescent::libdir spiral.tcl]
 source [file join $crescent::libdir spiral_model.tcl]
 source [file join $crescent::libdir spiral_netlist.tcl]
+source [file join $crescent::libdir diff_pair.tcl]
+source [file join $crescent::libdir pnp_array.tcl]
+source [file join $crescent::libdir xres_serpentine.tcl]
+source [file join $crescent::libdir cascode_mirror.tcl]
 
 package provide crescent $crescent::version

@@ -34,9 +34,7 @@ proc crescent::mos_check {parameters} {
 
     # Every finger must lie within the latch-up distance of the end taps.
     if {[dict get $parameters tap]} {
-        set geometry [mos_geometry $parameters]
-        set distance [expr {[dict get $geometry diff_right] / 2.0 + [dict get $geometry tap_near]
-            + [tech::rule tap_enc_licon_end]}]
+        set distance [mos_tap_distance [mos_geometry $parameters]]
         set limit [tech::rule latchup_reach]
         if {$distance > $limit} {
             error "crescent: mos row of [dict get $parameters nf] fingers is too long for its end taps (centre [format %.3f $distance] um from a tap contact, limit $limit um)"
@@ -64,11 +62,15 @@ proc crescent::mos_name {parameters} {
 # -----------------------------------------------------------------------------
 # The row runs along x. The device diffusion spans x from 0 to diff_right and
 # y from 0 to w. Stripe k is source for even k and drain for odd k.
+#
+# Rows above the diffusion are given as offsets from its top edge and are
+# mirrored below its bottom edge by mos_band.
 
 proc crescent::mos_geometry {parameters} {
-    set w  [dict get $parameters w]
-    set l  [dict get $parameters l]
-    set nf [dict get $parameters nf]
+    set w     [dict get $parameters w]
+    set l     [dict get $parameters l]
+    set nf    [dict get $parameters nf]
+    set strap [dict get $parameters strap]
 
     set licon    [tech::rule licon]
     set contact  [expr {2 * $licon + [tech::rule licon_space]}]
@@ -100,6 +102,16 @@ proc crescent::mos_geometry {parameters} {
         $side_reach + [tech::rule m1_space] - $tap_end + [tech::rule m1_enc_mcon])}]]
     set tap_far [expr {$tap_near + $licon + 2 * $tap_end}]
 
+    # gate heads and straps
+    set pc_enc     [tech::rule poly_enc_polyc]
+    set pc_enc_end [tech::rule poly_enc_polyc_end]
+    set pc_off     [tech::rule polyc_gate_dist]
+    set head_off   [expr {$pc_off + $licon + $pc_enc_end}]
+    set strap_off  [expr {$pc_off - [tech::rule m1_enc_mcon]}]
+    set strap_end  [expr {$strap_off + $via1}]
+    set bus_off    [expr {$strap_end + [tech::rule m2_space]}]
+    set bus_end    [expr {$bus_off + $strap}]
+
     return [dict create \
         contact    $contact    \
         pitch      $pitch      \
@@ -110,7 +122,23 @@ proc crescent::mos_geometry {parameters} {
         island_far $island_far \
         tap_near   $tap_near   \
         tap_far    $tap_far    \
+        head       [expr {max(double($l), $licon + 2 * $pc_enc)}] \
+        cut        [expr {max($licon, $l - 2 * $pc_enc)}] \
+        pc_off     $pc_off     \
+        head_off   $head_off   \
+        strap_off  $strap_off  \
+        strap_end  $strap_end  \
+        bus_off    $bus_off    \
+        bus_end    $bus_end    \
+        low_edge   [expr {-$head_off}]     \
+        high_edge  [expr {$w + $head_off}] \
     ]
+}
+
+# Distance from the centre of the row to the contacts of its end taps.
+proc crescent::mos_tap_distance {geometry} {
+    return [expr {[dict get $geometry diff_right] / 2.0 + [dict get $geometry tap_near]
+        + [tech::rule tap_enc_licon_end]}]
 }
 
 # -----------------------------------------------------------------------------
@@ -124,57 +152,32 @@ proc crescent::mos_draw {overrides} {
         return $name
     }
 
-    set device  [tech::device [dict get $parameters device]]
-    set w       [dict get $parameters w]
-    set l       [dict get $parameters l]
-    set nf      [dict get $parameters nf]
-    set strap   [dict get $parameters strap]
-    set geometry [mos_geometry $parameters]
-    dict with geometry {}
+    set device    [tech::device [dict get $parameters device]]
+    set w         [dict get $parameters w]
+    set l         [dict get $parameters l]
+    set geometry  [mos_geometry $parameters]
+    set stripes   [dict get $geometry stripes]
+    set gates     [dict get $geometry gates]
+    set contact   [dict get $geometry contact]
+    set strap_off [dict get $geometry strap_off]
+    set strap_end [dict get $geometry strap_end]
+    set bus_off   [dict get $geometry bus_off]
+    set bus_end   [dict get $geometry bus_end]
 
-    set diff    [dict get $device diff]
-    set diffc   [dict get $device diffc]
-    set gate    [dict get $device gate]
-
-    set licon      [tech::rule licon]
-    set end        [tech::rule diff_enc_licon_end]
-    set li_end     [tech::rule li_enc_licon_end]
-    set mcon       [tech::rule mcon]
-    set via1       [tech::rule via1]
-    set via1_end   [tech::rule m1_enc_via1_end]
-    set m1_space   [tech::rule m1_space]
-    set m2_space   [tech::rule m2_space]
-    set pc_enc     [tech::rule poly_enc_polyc]
-    set pc_enc_end [tech::rule poly_enc_polyc_end]
-    set pc_dist    [tech::rule polyc_gate_dist]
-    set m1_enc     [tech::rule m1_enc_mcon]
-
-    # Rows above the diffusion are given as offsets from its top edge and
-    # mirrored below its bottom edge by mos_band.
-    set pc_off     $pc_dist
-    set head_off   [expr {$pc_dist + $licon + $pc_enc_end}]
-    set strap_off  [expr {$pc_dist - $m1_enc}]
-    set strap_end  [expr {$strap_off + $via1}]
-    set bus_off    [expr {$strap_end + $m2_space}]
-    set bus_end    [expr {$bus_off + $strap}]
-    set low_edge   [expr {-$head_off}]
-    set high_edge  [expr {$w + $head_off}]
+    set via1      [tech::rule via1]
+    set via1_end  [tech::rule m1_enc_via1_end]
+    set m2_space  [tech::rule m2_space]
 
     # device diffusion
-    rect $diff 0 0 $diff_right $w
+    rect [dict get $device diff] 0 0 [dict get $geometry diff_right] $w
 
-    # source and drain stripes: two contact columns, stacked mcon and via1
+    # source and drain stripes
     set sources {}
     set drains  {}
     set k 0
     foreach x $stripes {
-        set x2  [expr {$x + $contact}]
-        set mid [expr {$x + $contact / 2.0}]
-        rect $diffc $x $end $x2 [expr {$w - $end}]
-        rect li $x [expr {$end - $li_end}] $x2 [expr {$w - $end + $li_end}]
-        rect mcon [expr {$mid - $mcon / 2}] $end [expr {$mid + $mcon / 2}] [expr {$w - $end}]
-        rect m1 $x 0 $x2 $w
-        rect via1 [expr {$mid - $via1 / 2}] $via1_end [expr {$mid + $via1 / 2}] [expr {$w - $via1_end}]
+        set x2 [expr {$x + $contact}]
+        mos_stripe $device $geometry $w $x
         if {$k % 2} {
             rect m2 $x 0 $x2 [expr {$w + $bus_end}]
             lappend drains $x
@@ -186,18 +189,8 @@ proc crescent::mos_draw {overrides} {
     }
 
     # gate fingers with contacted heads at both ends
-    set head [expr {max($l, $licon + 2 * $pc_enc)}]
-    set cut  [expr {max($licon, $l - 2 * $pc_enc)}]
     foreach x $gates {
-        set centre [expr {$x + $l / 2.0}]
-        rect poly $x $low_edge [expr {$x + $l}] $high_edge
-        rect $gate $x 0 [expr {$x + $l}] $w
-        foreach side {top bottom} {
-            lassign [mos_band $w $side [expr {$pc_off - $pc_enc_end}] $head_off] low high
-            rect poly [snap [expr {$centre - $head / 2}]] $low [snap [expr {$centre + $head / 2}]] $high
-            lassign [mos_band $w $side $pc_off [expr {$pc_off + $licon}]] low high
-            rect polyc [snap [expr {$centre - $cut / 2}]] $low [snap [expr {$centre + $cut / 2}]] $high
-        }
+        mos_finger $device $geometry $w $l $x {top bottom}
     }
 
     # gate straps: li and m1 over the heads, joined by m2 side bars
@@ -207,13 +200,8 @@ proc crescent::mos_draw {overrides} {
     set side_left  [expr {[lindex $stripes 0] - $m2_space - $side_width}]
     set side_right [expr {[lindex $stripes end] + $contact + $m2_space + $side_width}]
     foreach side {top bottom} {
-        lassign [mos_band $w $side $pc_off [expr {$pc_off + $licon}]] low high
-        rect li [snap [expr {$first_centre - $cut / 2 - $li_end}]] $low \
-            [snap [expr {$last_centre + $cut / 2 + $li_end}]] $high
-        rect mcon [snap [expr {$first_centre - $mcon / 2}]] $low \
-            [snap [expr {$last_centre + $mcon / 2}]] $high
-        lassign [mos_band $w $side $strap_off $strap_end] low high
-        rect m1 $side_left $low $side_right $high
+        lassign [mos_gate_strap $geometry $w $side $first_centre $last_centre \
+            $side_left $side_right] x1 low x2 high
         rect via1 [expr {$side_left + $via1_end}] $low [expr {$side_left + $via1_end + $via1}] $high
         rect via1 [expr {$side_right - $via1_end - $via1}] $low [expr {$side_right - $via1_end}] $high
     }
@@ -230,27 +218,11 @@ proc crescent::mos_draw {overrides} {
     rect m2 {*}$drain_bus
     rect m2 {*}$source_bus
 
-    # dummies and taps at both ends
-    set rows [dict create pc_low [expr {$w + $pc_off}] pc_high [expr {$w + $pc_off + $licon}] \
-        low_edge $low_edge high_edge $high_edge]
+    # dummies, taps and well
     foreach side {left right} {
-        set outer($side) [mos_end $parameters $device $geometry $side $rows]
+        set outer($side) [mos_end $parameters $device $geometry $side]
     }
-
-    # p-type devices sit in one n-well with their taps
-    set well [dict get $device well]
-    if {$well ne ""} {
-        set enclosure [tech::rule nwell_enc_diff]
-        if {[dict get $parameters tap]} {
-            set low $low_edge
-            set high $high_edge
-        } else {
-            set low 0.0
-            set high $w
-        }
-        rect $well [expr {$outer(left) - $enclosure}] [expr {$low - $enclosure}] \
-            [expr {$outer(right) + $enclosure}] [expr {$high + $enclosure}]
-    }
+    mos_well $parameters $device $geometry $outer(left) $outer(right)
 
     # ports
     pin D m2 {*}$drain_bus
@@ -258,32 +230,107 @@ proc crescent::mos_draw {overrides} {
     pin S m2 {*}$source_bus
     if {[dict get $parameters tap]} {
         set tap_end [tech::rule tap_enc_licon_end]
-        pin B m1 {*}[mos_tap_m1 [expr {$outer(left) + $tap_end}] $low_edge $high_edge]
+        pin B m1 {*}[mos_tap_m1 [expr {$outer(left) + $tap_end}] \
+            [dict get $geometry low_edge] [dict get $geometry high_edge]]
     }
 
     return [end_cell $name]
 }
 
+# -----------------------------------------------------------------------------
+# Row pieces
+# -----------------------------------------------------------------------------
+# These are shared with the primitives that draw rows of fingers.
+
+# A source or drain stripe whose left edge is at x: contact columns (two at
+# the default width) with stacked mcon and via1, and m1 at least as wide as
+# the via1. The m2 is left to the caller. Returns the x range of the m1.
+proc crescent::mos_stripe {device geometry w x {width {}}} {
+    if {$width eq ""} {
+        set width [dict get $geometry contact]
+    }
+    set end      [tech::rule diff_enc_licon_end]
+    set li_end   [tech::rule li_enc_licon_end]
+    set mcon     [tech::rule mcon]
+    set via1     [tech::rule via1]
+    set via1_end [tech::rule m1_enc_via1_end]
+
+    set x2  [expr {$x + $width}]
+    set mid [expr {$x + $width / 2.0}]
+    set m1_left  $x
+    set m1_right $x2
+    if {$width < $via1} {
+        set m1_left  [snap [expr {$mid - $via1 / 2}]]
+        set m1_right [expr {$m1_left + $via1}]
+    }
+    rect [dict get $device diffc] $x $end $x2 [expr {$w - $end}]
+    rect li $x [expr {$end - $li_end}] $x2 [expr {$w - $end + $li_end}]
+    rect mcon [expr {$mid - $mcon / 2}] $end [expr {$mid + $mcon / 2}] [expr {$w - $end}]
+    rect m1 $m1_left 0 $m1_right $w
+    rect via1 [expr {$mid - $via1 / 2}] $via1_end [expr {$mid + $via1 / 2}] [expr {$w - $via1_end}]
+    return [list $m1_left $m1_right]
+}
+
+# A gate finger whose left edge is at x, with a contacted head on each side
+# in sides (top, bottom) and the plain gate extension on the others.
+proc crescent::mos_finger {device geometry w l x sides} {
+    set licon      [tech::rule licon]
+    set pc_enc_end [tech::rule poly_enc_polyc_end]
+    set gate_ext   [tech::rule gate_ext]
+    set head       [dict get $geometry head]
+    set cut        [dict get $geometry cut]
+    set pc_off     [dict get $geometry pc_off]
+    set head_off   [dict get $geometry head_off]
+
+    set low  [expr {"bottom" in $sides ? -$head_off : -$gate_ext}]
+    set high [expr {"top" in $sides ? $w + $head_off : $w + $gate_ext}]
+    set centre [expr {$x + $l / 2.0}]
+    rect poly $x $low [expr {$x + $l}] $high
+    rect [dict get $device gate] $x 0 [expr {$x + $l}] $w
+    foreach side $sides {
+        lassign [mos_band $w $side [expr {$pc_off - $pc_enc_end}] $head_off] y1 y2
+        rect poly [snap [expr {$centre - $head / 2}]] $y1 [snap [expr {$centre + $head / 2}]] $y2
+        lassign [mos_band $w $side $pc_off [expr {$pc_off + $licon}]] y1 y2
+        rect polyc [snap [expr {$centre - $cut / 2}]] $y1 [snap [expr {$centre + $cut / 2}]] $y2
+    }
+}
+
+# A gate strap on one side of the row: li and mcon over the head contacts
+# from the finger centre first to the finger centre last, and m1 from x1 to
+# x2. Returns the m1 rectangle.
+proc crescent::mos_gate_strap {geometry w side first last x1 x2} {
+    set licon  [tech::rule licon]
+    set li_end [tech::rule li_enc_licon_end]
+    set mcon   [tech::rule mcon]
+    set cut    [dict get $geometry cut]
+    set pc_off [dict get $geometry pc_off]
+
+    lassign [mos_band $w $side $pc_off [expr {$pc_off + $licon}]] low high
+    rect li [snap [expr {$first - $cut / 2 - $li_end}]] $low \
+        [snap [expr {$last + $cut / 2 + $li_end}]] $high
+    rect mcon [snap [expr {$first - $mcon / 2}]] $low [snap [expr {$last + $mcon / 2}]] $high
+    lassign [mos_band $w $side [dict get $geometry strap_off] [dict get $geometry strap_end]] low high
+    rect m1 $x1 $low $x2 $high
+    return [list $x1 $low $x2 $high]
+}
+
 # One end of the row: an optional dummy finger on its own diffusion, tied to
 # the tap, and an optional tap column. Returns the outermost diffusion edge.
-proc crescent::mos_end {parameters device geometry side rows} {
+proc crescent::mos_end {parameters device geometry side} {
     set w     [dict get $parameters w]
     set l     [dict get $parameters l]
     set diff  [dict get $device diff]
     set diffc [dict get $device diffc]
-    set gate  [dict get $device gate]
 
     set licon      [tech::rule licon]
     set end        [tech::rule diff_enc_licon_end]
     set gap        [tech::rule licon_gate_space]
     set space      [tech::rule diff_space]
     set li_end     [tech::rule li_enc_licon_end]
-    set gate_ext   [tech::rule gate_ext]
-    set pc_enc     [tech::rule poly_enc_polyc]
-    set pc_enc_end [tech::rule poly_enc_polyc_end]
 
     set diff_right [dict get $geometry diff_right]
-    dict with rows {}
+    set pc_low     [expr {$w + [dict get $geometry pc_off]}]
+    set pc_high    [expr {$pc_low + $licon}]
 
     # distances measured outward from the device diffusion edge
     if {$side eq "left"} {
@@ -316,15 +363,7 @@ proc crescent::mos_end {parameters device geometry side rows} {
             rect li $x1 [expr {$end - $li_end}] $x2 $pc_high
         }
         lassign [{*}$span $gate_near $gate_far] x1 x2
-        set centre [expr {($x1 + $x2) / 2.0}]
-        set head [expr {max($l, $licon + 2 * $pc_enc)}]
-        set cut  [expr {max($licon, $l - 2 * $pc_enc)}]
-        rect poly $x1 [expr {-$gate_ext}] $x2 $high_edge
-        rect $gate $x1 0 $x2 $w
-        rect poly [snap [expr {$centre - $head / 2}]] [expr {$pc_low - $pc_enc_end}] \
-            [snap [expr {$centre + $head / 2}]] $high_edge
-        rect polyc [snap [expr {$centre - $cut / 2}]] $pc_low \
-            [snap [expr {$centre + $cut / 2}]] $pc_high
+        mos_finger $device $geometry $w $l $x1 {top}
         lassign [{*}$span $inner_contact [expr {$outer_contact + $licon}]] x1 x2
         rect li $x1 $pc_low $x2 $pc_high
         set reach $island_far
@@ -338,8 +377,8 @@ proc crescent::mos_end {parameters device geometry side rows} {
         set near [dict get $geometry tap_near]
         set far  [dict get $geometry tap_far]
         lassign [{*}$span $near $far] x1 x2
-        set low  $low_edge
-        set high $high_edge
+        set low  [dict get $geometry low_edge]
+        set high [dict get $geometry high_edge]
         rect $tap $x1 $low $x2 $high
         lassign [{*}$span [expr {$near + $tap_end}] [expr {$near + $tap_end + $licon}]] c1 c2
         rect $tapc $c1 [expr {$low + $tap_end}] $c2 [expr {$high - $tap_end}]
@@ -353,6 +392,25 @@ proc crescent::mos_end {parameters device geometry side rows} {
         set reach $far
     }
     return [expr {$origin + $direction * $reach}]
+}
+
+# p-type devices sit in one n-well with their taps, from the outer
+# diffusion edge left to the outer diffusion edge right.
+proc crescent::mos_well {parameters device geometry left right} {
+    set well [dict get $device well]
+    if {$well eq ""} {
+        return
+    }
+    set enclosure [tech::rule nwell_enc_diff]
+    if {[dict get $parameters tap]} {
+        set low  [dict get $geometry low_edge]
+        set high [dict get $geometry high_edge]
+    } else {
+        set low  0.0
+        set high [dict get $parameters w]
+    }
+    rect $well [expr {$left - $enclosure}] [expr {$low - $enclosure}] \
+        [expr {$right + $enclosure}] [expr {$high + $enclosure}]
 }
 
 # A y range given as offsets above the diffusion's top edge, or the same

@@ -42,6 +42,9 @@ namespace eval crescent::tech {
         via4         via4       \
         m5           metal5     \
         rm5          rm5        \
+        nbase        pnp        \
+        xres         uhrpoly    \
+        xresc        xpc        \
     ]
 
     # -------------------------------------------------------------------------
@@ -125,6 +128,11 @@ namespace eval crescent::tech {
         tap_enc_licon       0.0   \
         nwell_enc_ntap      0.18  \
         m1_space_huge       0.28  \
+        m3_min_area         0.24  \
+        xres_width          0.35  \
+        xres_space          0.48  \
+        xres_contact_length 2.16  \
+        xres_diff_space     0.48  \
     ]
 
     # -------------------------------------------------------------------------
@@ -160,6 +168,35 @@ namespace eval crescent::tech {
     ]
 
     # -------------------------------------------------------------------------
+    # Poly resistors
+    # -------------------------------------------------------------------------
+    # Each width is a kit device named model_0p35 and so on. lmin is the
+    # shortest l that the kit's device generator accepts. Magic extracts l as
+    # the drawn body length plus extract_offset, which reaches the contact
+    # slot edges at both ends.
+    variable resistors [dict create \
+        res_xhigh_po [dict create \
+            model  sky130_fd_pr__res_xhigh_po \
+            body xres  contact xresc \
+            widths {0.35 0.69 1.41 2.85 5.73} \
+            lmin 0.50  extract_offset 0.16] \
+    ]
+
+    # -------------------------------------------------------------------------
+    # Bipolars
+    # -------------------------------------------------------------------------
+    # The kit models fixed square emitters only: units maps each emitter side
+    # in um to the suffix of its model name.
+    variable bipolars [dict create \
+        pnp_05v5 [dict create \
+            model    sky130_fd_pr__pnp_05v5 \
+            base nbase  emitter pdiff  emitterc pdiffc \
+            base_tap ntap  base_tapc ntapc \
+            collector_tap ptap  collector_tapc ptapc \
+            units {0.68 W0p68L0p68 3.40 W3p40L3p40}] \
+    ]
+
+    # -------------------------------------------------------------------------
     # Interconnect models and extraction names (spiral model)
     # -------------------------------------------------------------------------
     # Magic tech file, under PDK_ROOT
@@ -170,6 +207,7 @@ namespace eval crescent::tech {
         m4    sky130_fd_pr__res_generic_m4 \
         m5    sky130_fd_pr__res_generic_m5 \
         via4  mrcvia4                      \
+        li    sky130_fd_pr__res_generic_l1 \
     ]
 
     # type list and plane of each metal in Magic's extract section
@@ -209,6 +247,22 @@ proc crescent::tech::capacitor {name} {
         error "crescent: unknown capacitor '$name' (known: [dict keys $capacitors])"
     }
     return [dict get $capacitors $name]
+}
+
+proc crescent::tech::resistor {name} {
+    variable resistors
+    if {![dict exists $resistors $name]} {
+        error "crescent: unknown resistor '$name' (known: [dict keys $resistors])"
+    }
+    return [dict get $resistors $name]
+}
+
+proc crescent::tech::bipolar {name} {
+    variable bipolars
+    if {![dict exists $bipolars $name]} {
+        error "crescent: unknown bipolar '$name' (known: [dict keys $bipolars])"
+    }
+    return [dict get $bipolars $name]
 }
 
 proc crescent::tech::interconnect_model {role} {

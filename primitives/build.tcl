@@ -24,6 +24,20 @@ if {[catch {
     set mim  [crescent::mim_array_draw {rows 3 columns 3 w 10 l 10}]
     set cells [list $nfet $pfet $ring $mim]
 
+    # comparator preamp pair
+    lappend cells [crescent::diff_pair_draw {device pfet_01v8_lvt w 4 l 0.5 nf 4}]
+
+    # res_xhigh_po serpentine of about 20 kohm, as the LNA's bias isolation
+    lappend cells [crescent::xres_serpentine_draw {width 0.69 length 2.115 segments 3}]
+
+    # pnp_05v5 array, one unit against eight
+    lappend cells [crescent::pnp_array_draw {unit 3.40}]
+
+    # cascode mirrors 1:4, nfet and pfet
+    foreach device {nfet_01v8 pfet_01v8} {
+        lappend cells [crescent::cascode_mirror_draw [list device $device ratio 4 w 2 nf 2 l 2 lc 0.5]]
+    }
+
     # spirals near the LNA's Ls, Lg and Ld
     foreach shape {
         {turns 2 diameter 160 width 10 spacing 2}

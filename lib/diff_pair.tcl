@@ -1,0 +1,213 @@
+# =============================================================================
+# diff_pair.tcl            interdigitated differential pair primitive
+# =============================================================================
+
+proc crescent::diff_pair_defaults {} {
+    return [dict create \
+        device   nfet_01v8 \
+        w        2.0       \
+        l        0.15      \
+        nf       4         \
+        strap    0.5       \
+    ]
+}
+
+# The source strap on met3 must hold a via2 column with its enclosure.
+proc crescent::diff_pair_min_strap {} {
+    set via2 [expr {[tech::rule via2] + 2 * [tech::rule m3_enc_via2]}]
+    return [snap_up [expr {max([tech::rule m2_width], [tech::rule m3_width], $via2)}]]
+}
+
+proc crescent::diff_pair_check {parameters} {
+    set parameters [params diff_pair $parameters]
+    set device [tech::device [dict get $parameters device]]
+
+    foreach key {w l strap} {
+        require_on_grid diff_pair $key [dict get $parameters $key]
+    }
+    require_at_least diff_pair w [dict get $parameters w] [dict get $device wmin]
+    require_at_least diff_pair l [dict get $parameters l] [dict get $device lmin]
+    require_integer  diff_pair nf [dict get $parameters nf]
+    require_at_least diff_pair nf [dict get $parameters nf] 2
+    if {[dict get $parameters nf] % 2} {
+        error "crescent: diff_pair parameter nf = [dict get $parameters nf] must be even, because each device takes two fingers of every ABBA group"
+    }
+    require_at_least diff_pair strap [dict get $parameters strap] [diff_pair_min_strap]
+
+    # Every finger must lie within the latch-up distance of the end taps.
+    set distance [mos_tap_distance [diff_pair_geometry $parameters]]
+    set limit [tech::rule latchup_reach]
+    if {$distance > $limit} {
+        error "crescent: diff_pair row of 2 x [dict get $parameters nf] fingers is too long for its end taps (centre [format %.3f $distance] um from a tap contact, limit $limit um)"
+    }
+    return $parameters
+}
+
+proc crescent::diff_pair_name {parameters} {
+    set device [tech::device [dict get $parameters device]]
+    set name "crescent_pair_[dict get $device short]"
+    append name "_w[size_tag [dict get $parameters w]]"
+    append name "_nf[dict get $parameters nf]"
+    append name "_l[size_tag [dict get $parameters l]]"
+    if {[dict get $parameters strap] != [dict get [diff_pair_defaults] strap]} {
+        append name "_s[size_tag [dict get $parameters strap]]"
+    }
+    return $name
+}
+
+# -----------------------------------------------------------------------------
+# Finger assignment
+# -----------------------------------------------------------------------------
+# The row holds 2 nf fingers between 2 nf + 1 stripes, running D_A, S, D_B,
+# S, D_A, ... Finger j lies between stripes j and j + 1 and belongs to A
+# when j mod 4 is 0 or 3, so each drain stripe serves one device and both
+# row ends are D_A.
+
+proc crescent::diff_pair_pattern {nf} {
+    set stripes {}
+    for {set k 0} {$k <= 2 * $nf} {incr k} {
+        switch [expr {$k % 4}] {
+            0       { lappend stripes DA }
+            2       { lappend stripes DB }
+            default { lappend stripes S }
+        }
+    }
+    set fingers {}
+    for {set j 0} {$j < 2 * $nf} {incr j} {
+        lappend fingers [expr {$j % 4 in {0 3} ? "A" : "B"}]
+    }
+    return [dict create stripes $stripes fingers $fingers]
+}
+
+# The whole row as mos parameters, so that the mos geometry, ends and taps
+# are shared.
+proc crescent::diff_pair_row {parameters} {
+    return [dict create \
+        device  [dict get $parameters device] \
+        w       [dict get $parameters w]      \
+        l       [dict get $parameters l]      \
+        nf      [expr {2 * [dict get $parameters nf]}] \
+        dummies 1                             \
+        tap     1                             \
+        strap   [dict get $parameters strap]  \
+    ]
+}
+
+# The mos geometry of the whole row with the two end stripes cut down to one
+# contact column each. An end D_A stripe serves one finger and an inner drain
+# stripe two, so every device then has nf drain contact columns and nearly
+# the same drain diffusion area.
+proc crescent::diff_pair_geometry {parameters} {
+    set geometry [mos_geometry [diff_pair_row $parameters]]
+    set licon    [tech::rule licon]
+    set stripes  [dict get $geometry stripes]
+    set shift    [expr {[dict get $geometry contact] - $licon}]
+
+    set moved [list [lindex $stripes 0]]
+    foreach x [lrange $stripes 1 end] {
+        lappend moved [expr {$x - $shift}]
+    }
+    set widths [lrepeat [llength $stripes] [dict get $geometry contact]]
+    lset widths 0 $licon
+    lset widths end $licon
+    dict set geometry stripes $moved
+    dict set geometry widths  $widths
+    dict set geometry gates [lmap x [dict get $geometry gates] {expr {$x - $shift}}]
+    dict set geometry diff_right [expr {[dict get $geometry diff_right] - 2 * $shift}]
+    return $geometry
+}
+
+# -----------------------------------------------------------------------------
+# Drawing
+# -----------------------------------------------------------------------------
+
+proc crescent::diff_pair_draw {overrides} {
+    set parameters [diff_pair_check $overrides]
+    set name [diff_pair_name $parameters]
+    if {![begin_cell $name]} {
+        return $name
+    }
+
+    set device   [tech::device [dict get $parameters device]]
+    set w        [dict get $parameters w]
+    set l        [dict get $parameters l]
+    set strap    [dict get $parameters strap]
+    set row      [diff_pair_row $parameters]
+    set geometry [diff_pair_geometry $parameters]
+    set pattern  [diff_pair_pattern [dict get $parameters nf]]
+    set stripes  [dict get $geometry stripes]
+    set gates    [dict get $geometry gates]
+    set bus_off  [dict get $geometry bus_off]
+    set bus_end  [dict get $geometry bus_end]
+
+    set via2     [tech::rule via2]
+    set m2_enc   [tech::rule m2_enc_via2_end]
+    set m3_enc   [tech::rule m3_enc_via2]
+
+    # device diffusion
+    rect [dict get $device diff] 0 0 [dict get $geometry diff_right] $w
+
+    # stripes: D_A up to its bus, D_B down to its bus, S up to met3
+    set source_low  [snap [expr {($w - $strap) / 2.0}]]
+    set source_high [expr {$source_low + $strap}]
+    set via2_low    [expr {max($source_low + $m3_enc, $m2_enc)}]
+    set via2_high   [expr {min($source_high - $m3_enc, $w - $m2_enc)}]
+    set lands {}
+    foreach x $stripes width [dict get $geometry widths] role [dict get $pattern stripes] {
+        lassign [mos_stripe $device $geometry $w $x $width] x1 x2
+        lappend lands $x1 $x2
+        switch $role {
+            DA {
+                rect m2 $x1 0 $x2 [expr {$w + $bus_end}]
+            }
+            DB {
+                rect m2 $x1 [expr {-$bus_end}] $x2 $w
+            }
+            S {
+                set mid [expr {$x + $width / 2.0}]
+                rect m2 $x1 0 $x2 $w
+                rect via2 [expr {$mid - $via2 / 2}] $via2_low [expr {$mid + $via2 / 2}] $via2_high
+            }
+        }
+    }
+
+    # gate fingers: A contacted at the top, B at the bottom
+    foreach x $gates owner [dict get $pattern fingers] {
+        mos_finger $device $geometry $w $l $x [expr {$owner eq "A" ? "top" : "bottom"}]
+    }
+
+    # Both gate straps span the same fingers and both drain buses the whole
+    # row, so the two halves see the same strap metal.
+    set first_centre [expr {[lindex $gates 0] + $l / 2.0}]
+    set last_centre  [expr {[lindex $gates end] + $l / 2.0}]
+    set left  [lindex $lands 0]
+    set right [lindex $lands end]
+    set gate_a [mos_gate_strap $geometry $w top $first_centre $last_centre $left $right]
+    set gate_b [mos_gate_strap $geometry $w bottom $first_centre $last_centre $left $right]
+    set drain_a [list $left [expr {$w + $bus_off}] $right [expr {$w + $bus_end}]]
+    set drain_b [list $left [expr {-$bus_end}] $right [expr {-$bus_off}]]
+    rect m2 {*}$drain_a
+    rect m2 {*}$drain_b
+
+    # common source strap over the S stripes
+    set source [list [lindex $lands 2] $source_low [lindex $lands end-2] $source_high]
+    rect m3 {*}$source
+
+    # dummies, taps and well
+    foreach side {left right} {
+        set outer($side) [mos_end $row $device $geometry $side]
+    }
+    mos_well $row $device $geometry $outer(left) $outer(right)
+
+    # ports
+    pin DA m2 {*}$drain_a
+    pin DB m2 {*}$drain_b
+    pin GA m1 {*}$gate_a
+    pin GB m1 {*}$gate_b
+    pin S  m3 {*}$source
+    set tap_end [tech::rule tap_enc_licon_end]
+    pin B m1 {*}[mos_tap_m1 [expr {$outer(left) + $tap_end}] \
+        [dict get $geometry low_edge] [dict get $geometry high_edge]]
+
+    return [end_cell $name]
+}
