@@ -8,7 +8,7 @@ endif
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH   := tclsh
-CONFIGS := primitives
+CONFIGS := primitives lna
 LIBRARY := $(wildcard lib/*.tcl)
 
 .PHONY: all build layouts check-tests check-spiral signoff test clean

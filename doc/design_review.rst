@@ -81,8 +81,13 @@ The table lists every finding with its current status.
      - The sizing evaluates both faults at the nine points and picks a Cgs
        share of about 0.56 to 0.67 where no binding margin is lost. A fault
        still not caught stays listed with its numbers.
-     - The fault columns of ``lna/sizing.out`` and the faults check. Not yet
-       written (``own:sizing``, ``lna:*``).
+     - The fault columns and the share scan of ``lna/sizing.out``. With the
+       spirals' series R and Lg's own C at the gate, and the gate's shunt C
+       counted, no share makes both faults fail S11: the half-finger fault
+       reads -14.4 to -15.3 dB over the nine points at the chosen share of
+       0.55, while the deleted Cadd reads -8.8 to -9.0 dB and is caught. The
+       half-finger fault is expected to become a listed miss when the fault
+       entries are added with the layout (``lna:spec:s21``).
    * - 6
      - Operating-point capacitances leave out the overlap terms (Cgg 209 fF
        against 359 fF from an AC run at W = 300 um). A core sized on them gave
@@ -90,8 +95,13 @@ The table lists every finding with its current status.
      - medium
      - Cgg and Cgd from an AC Y-parameter run of the biased device, and the
        predicted Zin and Gm compared with an AC run of the sized core.
-     - The sizing test and its second simulation. Not yet written
-       (``own:sizing``).
+     - ``lna/sizing.tcl`` takes the two-port Y parameters of M1 under its
+       cascode from AC runs, and ``tests/lna_sizing.test`` holds its Zin to a
+       calculation from the printed two-port and to an AC run of the sized
+       core (39.9 + j0.7 ohm against 40 + j0). Covered. The classic
+       Ls gm / C formula overstates Re(Zin) by more than 1.5 times here,
+       because the gate's shunt C (Cgd with Miller gain, Cgb, Lg's own C)
+       divides the degenerated core's real part.
    * - 7
      - A beta multiplier on res_xhigh_po gives 1.21 to 1.41 times its typical
        current at ff with low R, and M2's gate at vdd adds 14.5 % from 1.80 to
@@ -100,8 +110,11 @@ The table lists every finding with its current status.
      - M2's gate from a decoupled bias node, and the reference chosen by a
        bias study of a beta multiplier against Vbe/R on the pnp array, with a
        low-voltage cascode.
-     - The idd row, the bias study report and the crossing run. Not yet built
-       (``own:bias-study``, ``lna:*``, ``own:crossings``).
+     - The bias study (``doc/lna_bias_study.md``) chose a Vbe/R reference on
+       the pnp array, and M2's gate is its decoupled vcas node. On the
+       schematic the idd row reads at most 4.21 mA at ff, 1.98 V. The idd row
+       after extraction and the crossing run remain open (``lna:spec:idd``,
+       ``own:crossings``).
    * - 8
      - ``signoff`` refuses a ``post`` script beside a ``command`` bench, so
        the rf bench as planned could not run. A crashed sample printed as
@@ -110,8 +123,9 @@ The table lists every finding with its current status.
      - high
      - The rf command computes rf_ok from the project's copy of the locked
        limits and exits non-zero on a missing or non-finite s21 or nf.
-     - The rf bench's tests at 9.99 and 10.01 dB, 4.99 and 5.01 dB and a
-       garbled limits file. Not yet written (``own:bench-proofs:*``).
+     - ``tools/rf_ok.py`` and ``tests/test_rf_ok.py`` (9.99 and 10.01 dB,
+       4.99 and 5.01 dB, missing, non-finite and garbled inputs), with the rf
+       bench exiting non-zero on a missing or non-finite figure. Covered.
    * - 9
      - A pfet_01v8 input pair at vcm = 0.7 V and 1.62 V leaves 5 mV for its
        tail at ss and -40 degC, and with resistive loads the latch inputs sit

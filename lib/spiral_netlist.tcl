@@ -25,7 +25,7 @@ proc crescent::spiral_record_check {record position} {
         }
     }
     foreach key [dict keys $record] {
-        if {$key ni {name a b inductance subckt}} {
+        if {$key ni {name a b inductance resistance c_a c_b c_ab ground subckt}} {
             error "crescent: spiral $label has an unknown key '$key'"
         }
     }
@@ -53,6 +53,21 @@ proc crescent::spiral_record_check {record position} {
     set value [scan $inductance %g]
     if {!($value > 0) || $value > 1e300} {
         error "crescent: spiral $name inductance $inductance is not a positive finite value"
+    }
+    foreach {key unit} {resistance ohm c_a F c_b F c_ab F} {
+        if {![dict exists $record $key]} { continue }
+        set amount [dict get $record $key]
+        if {![regexp {^[+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $amount]
+                || [scan $amount %g] > 1e300} {
+            error "crescent: spiral $name $key '$amount' is not a finite number in $unit, at least 0"
+        }
+    }
+    if {([dict exists $record c_a] || [dict exists $record c_b]) && ![dict exists $record ground]} {
+        error "crescent: spiral $name has shunt C but no ground net"
+    }
+    if {[dict exists $record ground]
+            && ![regexp {^[^\s=;,(){}'\"]+$} [dict get $record ground]]} {
+        error "crescent: spiral $name ground = '[dict get $record ground]' is not a net name"
     }
     return $name
 }
@@ -524,7 +539,9 @@ proc crescent::spiral_insert {text spirals} {
         if {[string index [lindex $lines $after] end] eq "\r"} {
             set ending \r
         }
-        dict lappend inserts $after $inductor$ending
+        foreach element $inductor {
+            dict lappend inserts $after $element$ending
+        }
     }
     set result {}
     set count [llength $lines]
@@ -537,8 +554,8 @@ proc crescent::spiral_insert {text spirals} {
     return [join $result \n]
 }
 
-# The renamed terminal of the chain's first device and the inductor line
-# that joins it back to net a.
+# The renamed terminal of the chain's first device and the lines that join
+# it back to net a.
 proc crescent::spiral_edit {index record device where words_name} {
     upvar 1 $words_name words
     set name  [dict get $record name]
@@ -565,8 +582,41 @@ proc crescent::spiral_edit {index record device where words_name} {
     }
     dict set words [string tolower $node] 1
 
-    set inductor "L$name $token $node [dict get $record inductance]"
-    return [list $line $left $right $node [dict get $piece element last] $inductor]
+    # An optional series resistance sits between the inductor and the chain,
+    # for the part of the spiral's R that the extraction does not hold.
+    set elements {}
+    if {[dict exists $record resistance] && [scan [dict get $record resistance] %g] > 0} {
+        set resistor_key [string tolower R${name}_rest]
+        if {[dict exists $index names $resistor_key]} {
+            error "crescent: spiral $name needs element R${name}_rest, which already exists in $where (line [dict get $index names $resistor_key])"
+        }
+        set base "${token}_m$name"
+        set middle $base
+        for {set suffix 1} {[dict exists $words [string tolower $middle]]} {incr suffix} {
+            set middle "${base}_$suffix"
+        }
+        dict set words [string tolower $middle] 1
+        lappend elements "L$name $token $middle [dict get $record inductance]"
+        lappend elements "R${name}_rest $middle $node [dict get $record resistance]"
+    } else {
+        lappend elements "L$name $token $node [dict get $record inductance]"
+    }
+
+    # Shunt and overlap C of the pi model, for a netlist that does not hold
+    # the winding's capacitance already (a schematic).
+    foreach {key first second} [list c_a [dict get $record a] ground \
+            c_b [dict get $record b] ground c_ab [dict get $record a] b] {
+        if {![dict exists $record $key] || [scan [dict get $record $key] %g] <= 0} { continue }
+        set element "C${name}_[string range $key 2 end]"
+        if {[dict exists $index names [string tolower $element]]} {
+            error "crescent: spiral $name needs element $element, which already exists in $where (line [dict get $index names [string tolower $element]])"
+        }
+        if {$second in {ground b}} {
+            set second [dict get $record $second]
+        }
+        lappend elements "$element $first $second [dict get $record $key]"
+    }
+    return [list $line $left $right $node [dict get $piece element last] $elements]
 }
 
 proc crescent::spiral_insert_file {in out spirals} {

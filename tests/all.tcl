@@ -66,6 +66,51 @@ foreach script [lsort [glob -nocomplain -directory $here *_magic.tcl]] {
     }
 }
 
+# -----------------------------------------------------------------------------
+# pytest files
+# -----------------------------------------------------------------------------
+# Skipped, expected-failure and unexpectedly passing tests count as failures,
+# as skips do for tcltest. Exit 5 (nothing collected) fails through the
+# status, because test files exist whenever pytest is run.
+
+if {[llength [glob -nocomplain -directory $here test_*.py]]} {
+    incr count
+    set status [catch {exec python3 -m pytest -q tests 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    regsub {\n?child process exited abnormally$} $output "" output
+    puts $output
+    set summary [lindex [split [string trim $output] \n] end]
+    set counts [dict create]
+    foreach {- number kind} [regexp -all -inline {(\d+) ([a-z]+)} $summary] {
+        dict set counts [string trimright $kind s] $number
+    }
+    if {![regexp {^=* *(\d+ [a-z]+,? )+in [0-9.]+s} $summary]} {
+        lappend failures "pytest: no summary (exit status $status)"
+        incr failed_cases
+    } else {
+        set passed 0
+        if {[dict exists $counts passed]} {
+            set passed [dict get $counts passed]
+        }
+        set bad 0
+        foreach kind {failed error skipped xfailed xpassed} {
+            if {[dict exists $counts $kind]} {
+                incr bad [dict get $counts $kind]
+            }
+        }
+        incr passed_cases $passed
+        incr failed_cases $bad
+        if {$status || $bad > 0 || $passed == 0} {
+            lappend failures "pytest: $summary (exit status $status)"
+            if {$bad == 0} {
+                incr failed_cases
+            }
+        }
+    }
+}
+
 if {$count == 0} {
     lappend failures "no test files found in $here"
     incr failed_cases

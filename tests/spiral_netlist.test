@@ -53,6 +53,33 @@ test spiral-netlist-insert-1 {a single device gets the inductor at its a end} {
     expr {[crescent::spiral_insert $text [list $single]] eq $expected && $expected ne $text}
 } 1
 
+test spiral-netlist-resistance-1 {a series resistance sits between the inductor and the device} {
+    set text [netlist spiral_netlist_single.spice]
+    set record [dict replace $single resistance 2.4]
+    set expected [string map [list \
+        "R0 A B sky130_fd_pr__res_generic_m5 w=6 l=142.5\n" \
+        "R0 A_lmain B sky130_fd_pr__res_generic_m5 w=6 l=142.5\nLmain A A_mmain 1.234e-09\nRmain_rest A_mmain A_lmain 2.4\n"] $text]
+    expr {[crescent::spiral_insert $text [list $record]] eq $expected}
+} 1
+
+test spiral-netlist-resistance-2 {a zero resistance adds no resistor} {
+    set text [netlist spiral_netlist_single.spice]
+    expr {[crescent::spiral_insert $text [list [dict replace $single resistance 0]]]
+        eq [crescent::spiral_insert $text [list $single]]}
+} 1
+
+test spiral-netlist-resistance-3 {a negative resistance fails} -body {
+    crescent::spiral_insert [netlist spiral_netlist_single.spice] [list [dict replace $single resistance -1]]
+} -returnCodes error -match glob -result {*resistance '-1' is not a finite number in ohm*}
+
+test spiral-netlist-resistance-4 {a resistance with a unit suffix fails} -body {
+    crescent::spiral_insert [netlist spiral_netlist_single.spice] [list [dict replace $single resistance 2k]]
+} -returnCodes error -match glob -result {*resistance '2k' is not a finite number*}
+
+test spiral-netlist-capacitance-1 {shunt C needs a ground net} -body {
+    crescent::spiral_insert [netlist spiral_netlist_single.spice] [list [dict replace $single c_a 1e-13]]
+} -returnCodes error -match glob -result {*has shunt C but no ground net*}
+
 test spiral-netlist-insert-2 {a chain of pieces gets one inductor at its a end} {
     set text [netlist spiral_netlist_chain.spice]
     set expected [string map [list \

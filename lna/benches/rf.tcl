@@ -1,0 +1,220 @@
+# =============================================================================
+# rf.tcl                   LNA S-parameter, noise and supply testbench
+# =============================================================================
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require crescent
+source [file join $root primitives benches common.tcl]
+source [file join $root lna benches common.tcl]
+
+namespace eval rfbench {
+    variable root      $::root
+    variable z0        50
+    variable wide      {1e8    2e10     1991}
+    variable band      {2.4e9  2.4835e9 168}
+    variable center    2.44e9
+    variable boltzmann 1.380649e-23
+}
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+# The port sources terminate rfin and rfout in z0 in every analysis and are
+# noiseless in .noise, so inoise_spectrum is the DUT's own noise referred to
+# the open-circuit source voltage. The band sweep steps 0.5 MHz, the only
+# step that holds both band edges and 2.44 GHz.
+proc rfbench::write_deck {path header netlist instance vdd} {
+    variable z0
+    variable wide
+    variable band
+    lassign $wide wide_start wide_stop wide_count
+    lassign $band band_start band_stop band_count
+    set channel [open $path w]
+    puts $channel "* LNA rf testbench"
+    puts $channel ".include \"$header\""
+    puts $channel ".include \"$netlist\""
+    puts $channel ""
+    puts $channel $instance
+    puts $channel "vsupply vdd   0 dc $vdd"
+    puts $channel "vin     rfin  0 dc 0 ac 1 portnum 1 z0 $z0"
+    puts $channel "vout    rfout 0 dc 0 ac 0 portnum 2 z0 $z0"
+    puts $channel ""
+    puts $channel ".control"
+    puts $channel "set num_threads=1"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
+    puts $channel "option numdgt=12"
+    puts $channel ""
+    puts $channel "op"
+    puts $channel "let idd = -i(vsupply)"
+    puts $channel "echo \"rf_idd \$&idd\""
+    puts $channel ""
+    puts $channel "sp lin $wide_count $wide_start $wide_stop"
+    puts $channel "let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1"
+    puts $channel "let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2 * mag(S_1_2 * S_2_1))"
+    puts $channel "let s11_db = db(S_1_1)"
+    puts $channel "let delta_mag = mag(delta)"
+    puts $channel "wrdata rf_wide.txt s11_db k delta_mag"
+    puts $channel ""
+    puts $channel "sp lin $band_count $band_start $band_stop 1"
+    puts $channel "let s21_db = db(S_2_1)"
+    puts $channel "let s11_db = db(S_1_1)"
+    puts $channel "let nf_sp_db = real(NF)"
+    puts $channel "wrdata rf_band.txt s21_db s11_db nf_sp_db"
+    puts $channel ""
+    puts $channel "noise v(rfout) vin lin $band_count $band_start $band_stop"
+    puts $channel "setplot previous"
+    puts $channel "echo \"rf_noise_plot \$curplotname\""
+    puts $channel "wrdata rf_noise.txt inoise_spectrum"
+    puts $channel ""
+    puts $channel "echo \"rf_done 1\""
+    puts $channel "quit"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+}
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+# Noise figure in dB from the input-referred noise density (V/sqrt(Hz)),
+# against the source resistor's noise at the simulation temperature.
+proc rfbench::noise_figure {inoise temp} {
+    variable boltzmann
+    variable z0
+    set source [expr {4.0 * $boltzmann * ($temp + 273.15) * $z0}]
+    return [expr {10.0 * log10(1.0 + $inoise * $inoise / $source)}]
+}
+
+# The figures of one run from its folder, as a name and value list.
+proc rfbench::figures {directory log temp} {
+    variable wide
+    variable band
+    variable center
+
+    if {![file isfile $log]} {
+        error "no ngspice log $log"
+    }
+    benchkit::tagged $log rf_done
+    lnabench::check_aborted $log
+    check_log_plot $log
+    lnabench::check_temperature $log $temp
+    set idd [benchkit::tagged $log rf_idd]
+
+    lassign $wide wide_start wide_stop wide_count
+    lassign $band band_start band_stop band_count
+    set wide_rows [lnabench::read_table [file join $directory rf_wide.txt] \
+        {s11_db k delta_mag} $wide_count]
+    set band_rows [lnabench::read_table [file join $directory rf_band.txt] \
+        {s21_db s11_db nf_sp_db} $band_count]
+    set noise_rows [lnabench::read_table [file join $directory rf_noise.txt] \
+        {inoise_spectrum} $band_count]
+    lnabench::check_scale $wide_rows  $wide_start $wide_stop $wide_count "the wide sweep"
+    lnabench::check_scale $band_rows  $band_start $band_stop $band_count "the band sweep"
+    lnabench::check_scale $noise_rows $band_start $band_stop $band_count "the noise sweep"
+
+    set nf_rows [lmap row $noise_rows {
+        list [lindex $row 0] [noise_figure [lindex $row 1] $temp]
+    }]
+    set step [expr {($band_stop - $band_start) / ($band_count - 1.0)}]
+    set center_index [expr {round(($center - $band_start) / $step)}]
+
+    return [dict create \
+        s21_db        [lindex [lnabench::extreme $band_rows 1 min] 0] \
+        s11_db        [lindex [lnabench::extreme $band_rows 2 max] 0] \
+        nf_db         [lindex [lnabench::extreme $nf_rows 1 max] 0]   \
+        k_min         [lindex [lnabench::extreme $wide_rows 2 min] 0] \
+        delta_max     [lindex [lnabench::extreme $wide_rows 3 max] 0] \
+        idd_ma        [expr {$idd * 1e3}] \
+        match_ghz     [expr {[lindex [lnabench::extreme $wide_rows 1 min] 1] / 1e9}] \
+        nf_2g44_db    [lindex $nf_rows $center_index 1] \
+        nf_sp_2g44_db [lindex $band_rows $center_index 3] \
+    ]
+}
+
+# wrdata needs the spectral plot of the noise run current; ngspice numbers
+# the noise plots by its own count, so the deck steps back one plot and the
+# log must show that it landed on the spectrum.
+proc rfbench::check_log_plot {log} {
+    set text [benchkit::read_text $log]
+    set lines [regexp -all -inline -line {^rf_noise_plot (.*)$} $text]
+    if {[llength $lines] != 2 || [string trim [lindex $lines 1]] ne "Noise Spectral Density Curves"} {
+        error "the noise table in $log was not written from the noise spectrum"
+    }
+}
+
+# Formatted figures in the order they are printed.
+proc rfbench::format_figures {values} {
+    set formats {
+        s21_db        %.4f
+        s11_db        %.3f
+        nf_db         %.4f
+        k_min         %.5f
+        delta_max     %.5f
+        idd_ma        %.5f
+        match_ghz     %.3f
+        nf_2g44_db    %.4f
+        nf_sp_2g44_db %.4f
+    }
+    set result {}
+    foreach {name format} $formats {
+        dict set result $name [format $format [dict get $values $name]]
+    }
+    return $result
+}
+
+# rf_ok comes from tools/rf_ok.py, which reads both limits from the
+# project's copy of the locked table. It is given the printed lines, so it
+# judges the same numbers as signoff.
+proc rfbench::rf_ok {figures} {
+    variable root
+    set lines [join [lmap {name value} $figures {string cat "$name = $value"}] \n]
+    set script [file join $root tools rf_ok.py]
+    set limits [file join $root signoff lna.limits.toml]
+    if {[catch {exec python3 $script --limits $limits << $lines} output]} {
+        error "rf_ok step failed: [string trim $output]"
+    }
+    if {![regexp {^rf_ok = ([01])$} [string trim $output] -> value]} {
+        error "rf_ok step printed '[string trim $output]'"
+    }
+    return $value
+}
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+proc rfbench::main {arguments} {
+    lassign [lnabench::arguments rf.tcl $arguments] cell spirals
+    set header    [file normalize [benchkit::input_file SIGNOFF_HEADER]]
+    set netlist   [file normalize [benchkit::input_file SIGNOFF_NETLIST]]
+    set directory [file normalize [benchkit::input SIGNOFF_DIR]]
+    set vdd       [benchkit::input SIGNOFF_VDD]
+    set temp      [benchkit::input SIGNOFF_TEMP]
+    foreach {name value} [list SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp] {
+        if {![lnabench::finite $value]} {
+            error "$name = '$value' is not a number"
+        }
+    }
+    file mkdir $directory
+
+    set instance [lnabench::instance $netlist $cell]
+    set dut [lnabench::prepare_netlist $netlist $cell $spirals $directory]
+
+    set deck [file join $directory rf.sp]
+    set log  [file join $directory rf.log]
+    file delete $log {*}[glob -nocomplain -directory $directory rf_*.txt]
+    write_deck $deck $header $dut $instance $vdd
+    benchkit::ngspice $directory $deck $log
+
+    set figures [format_figures [figures $directory $log $temp]]
+    dict set figures rf_ok [rf_ok $figures]
+    return $figures
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    lnabench::run rf.tcl rfbench::main $::argv
+}

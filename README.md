@@ -13,9 +13,18 @@ The primitives built so far are listed below. A cell is named from its parameter
 | `mim_array` | rows by columns of cap_mim_m3_1 units, bottom plates joined on met3 and top plates on met4 | sky130_fd_pr__cap_mim_m3_1 a unit |
 | `spiral` | octagonal met5 spiral with a met4 underpass through via4, the winding marked as met5 resistor (rm5) except its slope -1 diagonals | sky130_fd_pr__res_generic_m5 pieces in series |
 
-The spiral has a lumped pi model (`lib/spiral_model.tcl`, described in `doc/spiral_model.md`), and `crescent::spiral_insert` puts each spiral's inductance in series with its extracted resistor in a netlist. The interdigitated pair, the cascode mirror, the res_xhigh_po serpentine and the pnp_05v5 array follow, with the LNA and the comparators. What is still unbuilt stands in `signoff/pending`.
+| `diff_pair` | two devices interdigitated ABBA in one row, with end dummies and taps, a common source strap on met3 | two FETs |
+| `cascode_mirror` | low-voltage cascode mirror 1:N, nfet or pfet, cascode gate on its own terminal | four FETs |
+| `xres_serpentine` | res_xhigh_po segments of one kit width joined at alternate ends by li1 | res_xhigh_po segments in series |
+| `pnp_array` | 3 by 3 common-centroid pnp_05v5 array, one centre unit against eight, shared base and collector | nine pnp_05v5 units |
 
-## 2. Use
+The spiral has a lumped pi model (`lib/spiral_model.tcl`, described in `doc/spiral_model.md`), and `crescent::spiral_insert` puts each spiral's inductance in series with its extracted resistor in a netlist. The res_xhigh_po model is described in `doc/xres_serpentine.md`. What is still unbuilt stands in `signoff/pending`.
+
+## 2. LNA
+
+The 2.4 GHz LNA is a cascode common-source stage with gate and source spirals, a MiM capacitor from gate to source that augments the input device (following section 2 of the FinFET comparative study), a drain spiral with a series MiM as the output L-match, and a Vbe/R bias reference that feeds M1 through a 20 kohm res_xhigh_po. `lna/sizing.tcl` sizes it from two-port Y parameters of the input device under its cascode and writes `lna/sizing.out` and the spiral lists. `lna/lna.spice` is the schematic, `lna/bias.spice` the bias network (chosen by the study in `doc/lna_bias_study.md`), and `lna/benches/` holds the `rf` and `iip3` benches, proved on known circuits in `doc/lna_benches.md`. The layout is not drawn yet, so `signoff/lna.toml` runs every row on the schematic.
+
+## 3. Use
 
 A procedure is called inside Magic after the package is loaded.
 
@@ -28,7 +37,7 @@ set cell [crescent::mos_draw {device nfet_01v8 w 5 nf 8 l 0.15}]
 
 Each primitive has `crescent::NAME_defaults`, `crescent::NAME_check` (rejects an illegal parameter with an error that names it) and `crescent::NAME_draw`. Every layer name and rule value comes from `lib/tech_sky130.tcl`, the only kit-specific file.
 
-## 3. Set-up and commands
+## 4. Set-up and commands
 
 The tools come with the machine image, and `PDK_ROOT` must hold sky130A.
 
@@ -39,7 +48,7 @@ The tools come with the machine image, and `PDK_ROOT` must hold sky130A.
 | ngspice 45 | benches, with `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
 | KLayout | the kit's DRC deck, run by `signoff` |
 | Tcl 8.6 with tcllib | library, benches and tests (tcltest) |
-| python3 with numpy | own checks on numbers and layouts |
+| python3 (3.11 or newer, for tomllib) with pytest | own checks on numbers, and their tests |
 | `signoff` | the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
 Two commands do all the work on a fresh machine.
@@ -51,17 +60,17 @@ Two commands do all the work on a fresh machine.
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
-## 4. Sign-off
+## 5. Sign-off
 
 Each design has a configuration `signoff/NAME.toml` that includes the locked specification `signoff/NAME.limits.toml`, copied unchanged. `signoff run` runs the kit's DRC decks, LVS, extraction and the benches on the extracted netlists. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
-## 5. Sign-off exceptions
+## 6. Sign-off exceptions
 
 One row is open because of the extraction tool. Magic 8.3.629, which `signoff` extracts with, gives a res_generic_m5 body that holds a slope -1 diagonal a negative width and about twice its length. The spiral therefore draws those diagonals as plain met5, and the extracted resistor holds about 76 % of the winding. The spiral_r row, which compares the extracted resistance with the model's whole series R, reads about -24 % and stays in `signoff/pending` with a reason starting `tool:`. `make check-spiral` stands in for it and holds the extracted pieces to the model's resistance of the same pieces within the row's 10 %.
 
 Magic's resistance extraction ("rc") stops with a segmentation fault on a cell that holds rm5, so the spiral cells are extracted with "c".
 
-## 6. Repository
+## 7. Repository
 
 The table gives the folders.
 
@@ -69,6 +78,7 @@ The table gives the folders.
 |---|---|
 | `lib/` | the package `crescent`: `tech_sky130.tcl` and one file a primitive |
 | `primitives/` | `build.tcl` (test instances), `cells/` (LVS schematics), `benches/` |
+| `lna/` | sizing, schematic, bias network, bias study and benches of the LNA |
 | `tools/` | own checks and table generators |
 | `signoff/` | configurations, locked limits files and `pending` |
 | `tests/` | tcltest files, Magic test scripts, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` |

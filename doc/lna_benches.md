@@ -1,0 +1,161 @@
+# LNA testbenches
+
+## 1. Design
+
+The LNA is signed off with two `command` testbenches written in Tcl, `rf` (S-parameters, noise and supply current) and `iip3` (two-tone intercept). Each bench takes the cell name, writes one ngspice deck with a `.control` block into `$SIGNOFF_DIR`, runs it in one ngspice process with one thread and prints its figures as `name = number` lines. Nothing else is written to stdout. A failed simulation, an ngspice error line, an aborted analysis, or a missing or non-finite value ends the bench with a message on stderr and exit status 1, and then no figure is printed at all.
+
+The device under test is a subcircuit with the ports `rfin`, `rfout`, `vdd` and `vss`, in any order. The bench ties `vss` to ground and drives `vdd` from `SIGNOFF_VDD`. Both RF ports see a 50 ohm DC path to ground, so the block must AC-couple them inside. The deck includes `$SIGNOFF_HEADER` and a copy of `$SIGNOFF_NETLIST` in which `crescent::spiral_insert` has placed each spiral's inductance in series with its res_generic_m5 chain. The insertion also runs when no spiral list is given, so a res_generic_m5 device that no spiral claims fails the run.
+
+The command lines are given below. Paths are relative to the project root, where `signoff` starts a command.
+
+| bench | command | arguments |
+|---|---|---|
+| `rf` | `tclsh lna/benches/rf.tcl CELL ?SPIRAL_LIST?` | cell name, and optionally a spiral list file |
+| `iip3` | `tclsh lna/benches/iip3.tcl CELL ?SPIRAL_LIST?` | the same |
+
+A spiral list holds one line per spiral. Blank lines and lines starting with `#` are ignored, and any other line fails the run.
+
+```
+spiral NAME NET_A NET_B INDUCTANCE_H ?SUBCKT?
+```
+
+NAME is a word that names the inserted element (`LNAME`), NET_A and NET_B are the spiral's terminal nets in the subcircuit SUBCKT (the cell under test when left out), and INDUCTANCE_H is a plain decimal in henry. The inductor is placed at the NET_A end. A list that names no spiral fails.
+
+## 2. rf testbench
+
+### 2.1 Deck
+
+The ports are ngspice 45 port sources (`portnum`, `z0 = 50`) on `rfin` and `rfout`. They terminate both ports in 50 ohm in every analysis and add no noise in `.noise`. One ngspice run makes the analyses below in turn, all on the same instance, so a mismatch sample is the same in every figure.
+
+| analysis | sweep | used for |
+|---|---|---|
+| `op` | | supply current |
+| `sp` | 0.1 to 20 GHz, linear, 10 MHz step (1991 points) | K, delta, match frequency |
+| `sp` with noise | 2.400 to 2.4835 GHz, linear, 0.5 MHz step (168 points) | S21, S11, ngspice's own NF |
+| `noise` at `v(rfout)` from the port 1 source | the same 168 points | NF |
+
+The band step of 0.5 MHz is the coarsest linear step that holds both band edges and 2.44 GHz, because 83.5 MHz is 167 times 0.5 MHz and 167 is prime. The bench checks that every table has its columns, its point count and its frequencies on the grid.
+
+### 2.2 Figures
+
+The figures are defined in the table below. In-band figures are the worst over 2.400 to 2.4835 GHz, and where two points are equal the lower frequency is kept.
+
+| figure | unit | definition |
+|---|---|---|
+| `s21_db` | dB | lowest 20 log10 \|S21\| in band |
+| `s11_db` | dB | highest 20 log10 \|S11\| in band |
+| `nf_db` | dB | highest NF in band (section 2.3) |
+| `k_min` | 1 | lowest K = (1 − \|S11\|² − \|S22\|² + \|Δ\|²) / (2 \|S12 S21\|) over 0.1 to 20 GHz |
+| `delta_max` | 1 | highest \|Δ\| = \|S11 S22 − S12 S21\| over 0.1 to 20 GHz |
+| `idd_ma` | mA | current drawn from the `vdd` source at the operating point |
+| `match_ghz` | GHz | frequency of the lowest S11 over 0.1 to 20 GHz, on the 10 MHz grid |
+| `nf_2g44_db` | dB | NF at 2.44 GHz |
+| `nf_sp_2g44_db` | dB | real part of the `NF` vector of ngspice's `sp` noise analysis at 2.44 GHz |
+| `rf_ok` | 0 or 1 | 1 when `s21_db` meets the min of the s21 row and `nf_db` the max of the nf row |
+
+### 2.3 Noise figure
+
+The noise figure is referred to the source resistor's noise at the simulation temperature.
+
+F = 1 + e² / (4 k T R0)
+
+Here e is `inoise_spectrum`, the DUT's own noise referred to the open-circuit voltage of the port 1 source (V/√Hz), k = 1.380649e-23 J/K, T = `SIGNOFF_TEMP` + 273.15 K and R0 = 50 ohm. The load is the noiseless port 2 termination. The bench checks that ngspice ran every analysis at `SIGNOFF_TEMP`. With this definition a matched passive network has F equal to its loss at any temperature, which the pad of section 5 shows at 27 and 85 degC.
+
+### 2.4 rf_ok
+
+`rf_ok` is computed by `tools/rf_ok.py`, which reads the min of the s21 row and the max of the nf row from `signoff/lna.limits.toml` with tomllib, so the limits stay in the locked table. It is given the printed `s21_db` and `nf_db` lines on stdin and therefore judges the same numbers as `signoff`. A limit value is met when it is reached exactly. The step exits non-zero when either figure is missing, repeated or not finite, when a line is not `name = number`, and when the limits file cannot be read, is not valid TOML, or lacks a row or its bound. The rf bench then exits non-zero, so a crashed sample never reads as `rf_ok = 0`.
+
+## 3. iip3 testbench
+
+Two sine sources in series drive `rfin` through 50 ohm, and `rfout` is loaded by 50 ohm. The tones and the window are listed below.
+
+| quantity | value |
+|---|---|
+| tones | 2.44 and 2.45 GHz |
+| third-order products | 2.43 and 2.46 GHz |
+| input power of each tone | −30 dBm available from 50 ohm (0.02 V peak open-circuit) |
+| transient | 0 to 110 ns, time step at most 5 ps |
+| analysis window | 10 to 110 ns, 20000 samples at 5 ps after `linearize` |
+| solver tolerances | reltol = 1e-5, vntol = 1e-9 |
+
+The 100 ns window holds 243 to 246 whole periods of the four lines, so each falls on an exact bin of a rectangular window. The amplitude A of each line at the load is found by a single-bin DFT, and its power is A² / (2 · 50 ohm).
+
+iip3_dbm = Pin + (P_fund − P_im3) / 2
+
+Pin is −30 dBm, P_fund is the mean of the two tone powers in dBm, and P_im3 is the higher of the two product powers (the worse product). The bench also prints `gain_db` (P_fund − Pin) and `im3_dbc` (P_im3 − P_fund).
+
+The tolerances are tightened because the products lie about 50 dB below the tones. On the kit stand-in of section 5, the default reltol of 1e-3 read 2.292 dBm, while reltol 1e-5 and 1e-6 both read 2.529 dBm, and halving the time step to 2.5 ps moved the result by 0.001 dB.
+
+## 4. Use under signoff
+
+Signoff starts each command once for every corner and sample, with `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, `SIGNOFF_VDD`, `SIGNOFF_TEMP`, `SIGNOFF_CORNER` and `SIGNOFF_SEED` set. The benches read the first five. The run folder keeps the deck (`rf.sp`, `iip3.sp`), the ngspice log, the wrdata tables and `dut.spice`, the netlist with the spirals inserted.
+
+## 5. Proofs on known circuits
+
+The stand-ins are in `tests/cases/` and are run by `tests/lna_benches.test` exactly as `signoff` would run the benches, with an empty header for the ideal circuits and the kit's `sky130.lib.spice` section tt with `.temp 27` for the kit stand-in. The stand-ins are listed below.
+
+| file | cell | circuit |
+|---|---|---|
+| `lna_pad.spice` | `lna_pad` | 6 dB pi pad (150, 37.4 and 150 ohm), 1.8 kohm from vdd to vss |
+| `lna_pad.spice` | `lna_pad_tuned` | the same pad behind a series 100 nH and 42.546 fF resonant at 2.44 GHz |
+| `lna_negative.spice` | `lna_unstable`, `lna_stable` | the pad with −82 or −84.5 ohm (a noiseless VCCS) in series with 1 nH and 1.0132 pF across rfin, resonant at 5 GHz |
+| `lna_amp.spice` | `lna_amp` | noiseless gain of 8 behind a 50 ohm termination, 50 ohm output, 20 kohm feedback |
+| `lna_cubic.spice` | `lna_cubic`, `lna_linear` | y = 4x − 160x³ (or 4x) of V(rfin) behind a 50 ohm termination, driving rfout through 50 ohm |
+| `lna_kit_cs.spice` | `lna_kit_cs` | common-source sky130_fd_pr__nfet_01v8 (8 × 5 um, L = 0.15 um) with ideal coupling capacitors |
+
+The series arm of the pad is 37.4 ohm rather than 37.5 ohm, because an exact match gives S11 = 0 and an infinite dB value, which the bench refuses. The expected values are computed in the test from the element values. For the passive stand-ins the S-matrix follows from the Z matrix, and F is the inverse of the available gain from 50 ohm, (1 − \|S22\|²) / \|S21\|². For the cubic source the intercept lies at A² = (4/3) \|a1/a3\|, and the compression of the tones by (9/4) a3 A² / a1 = −0.9 % is also taken into account. The results below were produced by `tclsh tests/lna_benches.test` at the commit that adds this document.
+
+| stand-in | figure | expected | bench | tolerance in the test |
+|---|---|---|---|---|
+| `lna_pad` | `s21_db` | −6.0129 (−6.0) | −6.0129 | 0.001 dB (0.05 dB) |
+| `lna_pad` | `nf_db` | 6.0129 (6.0) | 6.0129 | 0.001 dB (0.05 dB) |
+| `lna_pad` | `k_min` | 2.12167 (2.125) | 2.12167 | 1e-4 (1 %) |
+| `lna_pad` | `s11_db` | −67.036 | −67.036 | 0.01 dB, and below −60 dB |
+| `lna_pad` | `delta_max` | 0.25044 | 0.25044 | 1e-4 |
+| `lna_pad` | `idd_ma` | 1.0000 | 1.00000 | 1e-4 mA |
+| `lna_pad` | `rf_ok` | 0 | 0 | exact |
+| `lna_pad` at 85 degC | `nf_db` | 6.0129 | 6.0129 | 0.001 dB |
+| `lna_pad_tuned` | `s21_db` at 2.4835 GHz | −7.1318 | −7.1318 | 0.001 dB |
+| `lna_pad_tuned` | `s11_db` at 2.4835 GHz | −6.437 | −6.437 | 0.002 dB |
+| `lna_pad_tuned` | `nf_db` at 2.4835 GHz | 7.0697 | 7.0697 | 0.001 dB |
+| `lna_pad_tuned` | `match_ghz` | 2.440 | 2.440 | exact |
+| `lna_unstable` | `k_min` | 0.98203 | 0.98203 | 1e-4, and below 1 |
+| `lna_stable` | `k_min` | 1.01575 | 1.01575 | 1e-4, and above 1 |
+| `lna_amp` | `s21_db`, `nf_db`, `rf_ok` | at least 10, at most 5, 1 | 12.0657, 3.1471, 1 | exact |
+| `lna_cubic` | `iip3_dbm` | −4.771 (formula), −4.810 (with compression) | −4.811 | 0.5 dB, 0.01 dB |
+| `lna_cubic` | `gain_db` | 5.942 | 5.937 | 0.01 dB |
+| `lna_linear` | `im3_dbc` | below −120 | −140.90 | |
+| `lna_kit_cs` | every figure | finite | iip3_dbm = 2.529 | |
+
+In `lna_pad_tuned` the S21 at 2.480 GHz is 0.15 dB above that at 2.4835 GHz, so a sweep that stopped short of the band edge would fail the test. The products of `lna_linear` show the numerical floor of the iip3 bench, 141 dB below the tones. The same file also holds the cases that must fail: a missing netlist, a cell with other ports, a garbled spiral list, a missing, garbled or cut log, a log with an ngspice error, a log of an aborted transient, a noise table written from the wrong plot, a table holding `nan`, a waveform cut short, a band sweep that stops short of its edge, and a header temperature other than `SIGNOFF_TEMP`. The rf_ok step has its own tests in `tests/test_rf_ok.py` (s21 at 9.99 and 10.01 dB, nf at 4.99 and 5.01 dB, a missing or non-finite figure, a garbled limits file, a missing row and a string limit).
+
+## 6. Noise figure against ngspice's sp noise
+
+ngspice 45 offers a noise figure in its `sp` analysis (`sp ... 1`, vector `NF`), and the rf bench prints it at 2.44 GHz beside its own. The two are compared below at 2.44 GHz, from the runs of section 5.
+
+| stand-in | `nf_2g44_db` | `nf_sp_2g44_db` | difference |
+|---|---|---|---|
+| `lna_pad` at 27 degC | 6.0129 | 6.0129 | 0.0000 dB |
+| `lna_pad` at 85 degC | 6.0129 | 6.0129 | 0.0000 dB |
+| `lna_amp` | 3.1471 | 3.1471 | 0.0000 dB |
+| `lna_kit_cs` | 14.4383 | 14.1139 | 0.3244 dB |
+
+The sp noise figure also refers the source noise to the simulation temperature, as the pad at 85 degC shows. On the kit stand-in the sp figure is lower because the sp noise analysis leaves out flicker noise. The difference falls with frequency, from 7.9 dB at 10 MHz to 0.10 dB at 10 GHz, and with the device model's flicker coefficients set to zero (`altermod` of noia, noib and noic) the bench's `.noise` figure reads 14.1139 dB, equal to the sp figure. The bench's own NF, which counts every noise source of the kit models, is the one that is judged.
+
+## 7. Run time
+
+One run of each bench on `lna_kit_cs` with the kit header was timed on this machine, pinned to one core while other jobs were running. The median of five runs is given below.
+
+| run | wall time |
+|---|---|
+| ngspice start with the kit library and no analysis | 4.4 s |
+| `rf` on `lna_kit_cs` | 4.5 s |
+| `iip3` on `lna_kit_cs` | 4.9 s |
+| `rf` on `lna_pad` (empty header) | 0.2 s |
+| `iip3` on `lna_cubic` (empty header) | 0.3 s |
+
+Almost all of a run on the stand-in is the start of ngspice with the kit library. The 1991-point sweep and the 22000-step transient will cost more on the extracted LNA, so the time must be measured again on it.
+
+## 8. Limits of the benches
+
+An exactly matched or exactly unilateral two-port gives an infinite dB value or K, which the bench refuses. The iip3 window starts 10 ns after the tones, which is enough for the RF networks but not for a bias network with a longer time constant, and a slow drift would show as leakage into the product bins. The 10 MHz grid of the wide sweep can miss a K dip narrower than that, and `match_ghz` has the same resolution.
