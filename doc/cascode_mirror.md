@@ -70,7 +70,7 @@ Both test instances use ratio 4 with w = 2 um, nf = 2, l = 2 um and lc = 0.5 um 
 - The input current density keeps Vdsat of M1 and M2 near 0.19 V, so they hold more than 100 mV over it below the 0.3 V lift. The pfet takes a quarter of the nfet's current per square for its lower mobility. Its output stack at 1.62 V then leaves M4 0.51 V, about 400 mV above its saturation voltage.
 - The cascode length of 0.5 um keeps Vdsat of M3 and M4 near 0.1 V.
 
-The extracted ("rc") results over the nine points are summarized below.
+The extracted ("rc") results over the nine points are summarized below, from `signoff run signoff/primitives.toml` at commit 7e135ff.
 
 | cell | Iin | ratio_err_pct | least M1, M2 margin | least M3, M4 margin |
 |---|---|---|---|---|

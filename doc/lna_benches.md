@@ -103,7 +103,7 @@ The stand-ins are in `tests/cases/` and are run by `tests/lna_benches.test` exac
 | `lna_cubic.spice` | `lna_cubic`, `lna_linear` | y = 4x − 160x³ (or 4x) of V(rfin) behind a 50 ohm termination, driving rfout through 50 ohm |
 | `lna_kit_cs.spice` | `lna_kit_cs` | common-source sky130_fd_pr__nfet_01v8 (8 × 5 um, L = 0.15 um) with ideal coupling capacitors |
 
-The series arm of the pad is 37.4 ohm rather than 37.5 ohm, because an exact match gives S11 = 0 and an infinite dB value, which the bench refuses. The expected values are computed in the test from the element values. For the passive stand-ins the S-matrix follows from the Z matrix, and F is the inverse of the available gain from 50 ohm, (1 − \|S22\|²) / \|S21\|². For the cubic source the intercept lies at A² = (4/3) \|a1/a3\|, and the compression of the tones by (9/4) a3 A² / a1 = −0.9 % is also taken into account. The results below were produced by `tclsh tests/lna_benches.test` at the commit that adds this document.
+The series arm of the pad is 37.4 ohm rather than 37.5 ohm, because an exact match gives S11 = 0 and an infinite dB value, which the bench refuses. The expected values are computed in the test from the element values. For the passive stand-ins the S-matrix follows from the Z matrix, and F is the inverse of the available gain from 50 ohm, (1 − \|S22\|²) / \|S21\|². For the cubic source the intercept lies at A² = (4/3) \|a1/a3\|, and the compression of the tones by (9/4) a3 A² / a1 = −0.9 % is also taken into account. The results below were produced by `tclsh tests/lna_benches.test` at commit ff3453d.
 
 | stand-in | figure | expected | bench | tolerance in the test |
 |---|---|---|---|---|
