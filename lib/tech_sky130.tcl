@@ -217,66 +217,20 @@ namespace eval crescent::tech {
     ]
 }
 
-proc crescent::tech::layer {role} {
-    variable layers
-    if {![dict exists $layers $role]} {
-        error "crescent: no layer '$role' in the $crescent::tech::name tech"
+# One entry of a table of this tech, or an error that names the table.
+proc crescent::tech::lookup {table key what} {
+    variable $table
+    if {![dict exists [set $table] $key]} {
+        error "crescent: unknown $what '$key' in the $crescent::tech::name tech (known: [dict keys [set $table]])"
     }
-    return [dict get $layers $role]
+    return [dict get [set $table] $key]
 }
 
-proc crescent::tech::rule {name} {
-    variable rules
-    if {![dict exists $rules $name]} {
-        error "crescent: no rule '$name' in the $crescent::tech::name tech"
-    }
-    return [dict get $rules $name]
-}
-
-proc crescent::tech::device {name} {
-    variable devices
-    if {![dict exists $devices $name]} {
-        error "crescent: unknown device '$name' (known: [dict keys $devices])"
-    }
-    return [dict get $devices $name]
-}
-
-proc crescent::tech::capacitor {name} {
-    variable capacitors
-    if {![dict exists $capacitors $name]} {
-        error "crescent: unknown capacitor '$name' (known: [dict keys $capacitors])"
-    }
-    return [dict get $capacitors $name]
-}
-
-proc crescent::tech::resistor {name} {
-    variable resistors
-    if {![dict exists $resistors $name]} {
-        error "crescent: unknown resistor '$name' (known: [dict keys $resistors])"
-    }
-    return [dict get $resistors $name]
-}
-
-proc crescent::tech::bipolar {name} {
-    variable bipolars
-    if {![dict exists $bipolars $name]} {
-        error "crescent: unknown bipolar '$name' (known: [dict keys $bipolars])"
-    }
-    return [dict get $bipolars $name]
-}
-
-proc crescent::tech::interconnect_model {role} {
-    variable interconnect_models
-    if {![dict exists $interconnect_models $role]} {
-        error "crescent: no interconnect model for '$role' in the $crescent::tech::name tech"
-    }
-    return [dict get $interconnect_models $role]
-}
-
-proc crescent::tech::extract_name {role} {
-    variable extract_names
-    if {![dict exists $extract_names $role]} {
-        error "crescent: no extract name for '$role' in the $crescent::tech::name tech"
-    }
-    return [dict get $extract_names $role]
-}
+proc crescent::tech::layer {role}              { lookup layers $role layer }
+proc crescent::tech::rule {name}               { lookup rules $name rule }
+proc crescent::tech::device {name}             { lookup devices $name device }
+proc crescent::tech::capacitor {name}          { lookup capacitors $name capacitor }
+proc crescent::tech::resistor {name}           { lookup resistors $name resistor }
+proc crescent::tech::bipolar {name}            { lookup bipolars $name bipolar }
+proc crescent::tech::interconnect_model {role} { lookup interconnect_models $role "interconnect model" }
+proc crescent::tech::extract_name {role}       { lookup extract_names $role "extract name" }

@@ -4,16 +4,11 @@
 # Run in Magic in batch from any folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/guard_ring_magic.tcl
 #
-# Draws rings around mos cells, reads the paint of each wrapper back from
-# its saved .mag file, and checks that the tap, li and met1 of each ring
-# cover all four sides of the expected ring (so each is one closed loop),
-# that every side has tap contacts and mcon, that no tap or li lies in the
-# clearance, that the ports are the inner cell's ports, in order, then the
-# ring nets, and that Magic's full rules find no error. The expected sides
+# The rings are read back from their saved .mag files. The expected sides
 # are computed here from the inner cell's bounding box and the parameters,
-# not with the primitive's own procedures.
-# The paint of a ring with a slice cut out of each layer in turn must fail.
-# The last line is "crescent-test: pass" only when every check passed.
+# not with the primitive's own procedures, and a ring with a slice cut out
+# of each layer in turn must fail. The last line is "crescent-test: pass"
+# only when every check passed.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]

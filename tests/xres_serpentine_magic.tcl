@@ -5,23 +5,13 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 
-set failures {}
-proc expect {what condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "crescent-test: ok   $what"
-    } else {
-        puts "crescent-test: FAIL $what"
-        lappend ::failures $what
-    }
-}
+source [file join $here magic_common.tcl]
 
 if {[catch {
     package require crescent
 
     # scratch folder outside the repository
-    close [file tempfile scratch]
-    file delete $scratch
-    file mkdir $scratch
+    set scratch [scratch_folder]
     set crescent::outdir $scratch
     cd $scratch
 
@@ -67,9 +57,4 @@ if {[catch {
     lappend failures $message
 }
 
-if {[llength $failures]} {
-    puts "crescent-test: [llength $failures] failed"
-} else {
-    puts "crescent-test: pass"
-}
-quit -noprompt
+finish

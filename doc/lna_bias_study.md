@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-The LNA is biased by a Vbe/R reference, the subcircuit `lna_bias` in `lna/bias.spice`. A matched nfet pair holds the top of a res_xhigh_po resistor at the emitter voltage of a pnp_05v5 array, so about 4.9 uA (Veb/R) flows in each branch of the core. A pfet mirror copies it 16 times into the mirror reference branch, which carries 79.0 uA at tt and 1.80 V, and there a cascode and a reference device of M1's finger set the diode node vb1. M1 has 50 times the fingers of the reference device and is driven through its 20 kohm res_xhigh_po gate resistor. The DC resistance of the degeneration spiral Ls in its source lowers the copy to 41 times the reference current, and M1 carries 3.270 mA at tt and 1.80 V. The reference current also flows through a resistor above vb1, and the node at its top (vcas) drives the gates of M2 and of the cascode. This low-voltage cascode holds M1's Vds between 0.35 and 0.44 V at every point, so that M1 and the reference device see nearly the same Vds and M2's gate is held apart from the supply. Both nodes are decoupled to vss by MiM arrays. A start-up circuit pulls the core's pfet gates down until vcas rises and then turns itself off. The figures of this section are from the command of section 3 at commit (the commit of this change).
+The LNA is biased by a Vbe/R reference, the subcircuit `lna_bias` in `lna/bias.spice`. A matched nfet pair holds the top of a res_xhigh_po resistor at the emitter voltage of a pnp_05v5 array, so about 4.9 uA (Veb/R) flows in each branch of the core. A pfet mirror copies it 16 times into the mirror reference branch, which carries 79.0 uA at tt and 1.80 V, and there a cascode and a reference device of M1's finger set the diode node vb1. M1 has 50 times the fingers of the reference device and is driven through its 20 kohm res_xhigh_po gate resistor. The DC resistance of the degeneration spiral Ls in its source lowers the copy to 41 times the reference current, and M1 carries 3.261 mA at tt and 1.80 V. The reference current also flows through a resistor above vb1, and the node at its top (vcas) drives the gates of M2 and of the cascode. This low-voltage cascode holds M1's Vds between 0.35 and 0.44 V at every point, so that M1 and the reference device see nearly the same Vds and M2's gate is held apart from the supply. Both nodes are decoupled to vss by MiM arrays. A start-up circuit pulls the core's pfet gates down until vcas rises and then turns itself off. The figures of this section are from the command of section 3 at commit ff3453d.
 
-The Vbe/R reference was chosen over a beta multiplier because its M1 current and gm spread less over the nine binding points and the crossings (section 5). It keeps the supply current at 4.218 mA or less at every binding point, and its current holds within 3.2 % over temperature when the resistor's temperature coefficient is counted (section 6). The beta multiplier reaches 4.801 mA at ff, low R and 1.98 V, and 5.540 mA at ff, low R, 85 degC and 1.62 V.
+The Vbe/R reference was chosen over a beta multiplier because its M1 current and gm spread less over the nine binding points and the crossings (section 5). It keeps the supply current at 4.208 mA or less at every binding point, and its current holds within 3.2 % over temperature when the resistor's temperature coefficient is counted (section 6). The beta multiplier reaches 4.788 mA at ff, low R and 1.98 V, and 5.523 mA at ff, low R, 85 degC and 1.62 V.
 
 The ports of `lna_bias` are listed below, with their values at tt, 27 degC and 1.80 V from the command of section 3.
 
@@ -36,7 +36,7 @@ The devices of `lna_bias` are listed below, with sizes in um. Every size is one 
 | `xmsd` | nfet_01v8 | w 1, l 1 | `mos` | start-up pull-down, gate at the core node |
 | `xmsi` | nfet_01v8 | w 0.42, l 4 | `mos` | start-up injector on the pfet gates |
 
-The resistances are those of `crescent::xres_serpentine_resistance` at tt and 27 degC, for example `echo 'lappend auto_path lib; package require crescent; puts [crescent::xres_serpentine_resistance {width 0.69 length 10.685 segments 4}]' | tclsh`, at commit (the commit of this change). The MiM values follow from the kit's 2 fF per square um and its 0.15 um dw.
+The resistances are those of `crescent::xres_serpentine_resistance` at tt and 27 degC, for example `echo 'lappend auto_path lib; package require crescent; puts [crescent::xres_serpentine_resistance {width 0.69 length 10.685 segments 4}]' | tclsh`, at commit ff3453d. The MiM values follow from the kit's 2 fF per square um and its 0.15 um dw.
 
 The cascode `xmc` has twice the finger density of M2, which lowers its Vgs by about as much as DIBL lowers M2's, whose drain is at vdd. The reference device's Vds then stays within 26 mV of M1's at the nine binding points (section 4), and M1 copies its reference at nearly the same Vds at every corner.
 
@@ -52,11 +52,11 @@ The beta multiplier (`lna_bias_beta` in `lna/bias_study/beta_multiplier.spice`) 
 | `xmp1`, `xmp2` | pfet_01v8_lvt | w 5, l 2, 4 fingers | core mirror |
 | `xmsd` | nfet_01v8 | w 2, l 0.5 | start-up pull-down |
 
-Both references are compared at the same M1 current at tt, 27 degC and 1.80 V, with the DC resistance of Ls in place. The Vbe/R core resistor was trimmed to 3.50 mA with a 14:1 copy and M1's source at vss, and is left as it was, so with the 16:1 copy and Ls it gives 3.270 mA. The beta multiplier has the same 16:1 copy, and its resistor length was trimmed again on the 0.005 um grid to that current. 6.015 um remains the nearest length and gives 3.272 mA (section 4). A beta multiplier with short-channel nfets (l = 0.15 um, the finger of M1) was also tried and dropped, because its current followed the supply far more than that of the long-channel core.
+Both references are compared at the same M1 current at tt, 27 degC and 1.80 V, with the DC resistance of Ls in place. The Vbe/R core resistor was trimmed to 3.50 mA with a 14:1 copy and M1's source at vss, and is left as it was, so with the 16:1 copy and Ls it gives 3.261 mA. The beta multiplier has the same 16:1 copy, and its resistor length was trimmed again on the 0.005 um grid to that current. 6.015 um remains the nearest length and gives 3.263 mA (section 4). A beta multiplier with short-channel nfets (l = 0.15 um, the finger of M1) was also tried and dropped, because its current followed the supply far more than that of the long-channel core.
 
 ## 3. Test conditions
 
-The study runs ngspice on the decks in `lna/bias_study/`. `op.spice` holds the reference, M1 and M2 (nfet_01v8, w = 5 um, l = 0.15 um, 100 fingers each), M1's gate resistor (three res_xhigh_po_0p69 segments of l = 2.115 um, 20.0 kohm) and the DC resistance of Ls. M1's source reaches vss through a res_generic_m5 of w = 10 um and l = 861.47 um, the rm5 part that the layout extracts, in series with 1.0034 ohm for the rest of the spiral's series R (`lna/spirals.list`). At tt and 1.80 V the source sits 11.1 mV above vss, about 3.4 ohm at 3.270 mA, from the command below at commit (the commit of this change). M1's Vds is taken from its drain to its source. Lg carries no DC current and is left out. Ld is left out as well, and M2's drain is at vdd. `ramp.spice` holds the same circuit with vdd ramped from 0 V and every node starting at zero, and `resistor.spice` holds one core resistor segment. Each corner's header has the sections, order and parameters of the header that `signoff sim` writes for the locked limits: the process, res and cap parameter files, the kit's models, the process corner and the res and cap corner files, seed 1, the temperature and vdd. Every ngspice run uses one thread, and the driver runs four at a time.
+The study runs ngspice on the decks in `lna/bias_study/`. `op.spice` holds the reference, M1 and M2 (nfet_01v8, w = 5 um, l = 0.15 um, 100 fingers each), M1's gate resistor (three res_xhigh_po_0p69 segments of l = 2.115 um, 20.0 kohm) and the DC resistance of Ls. M1's source reaches vss through a res_generic_m5 of w = 10 um and l = 876.39 um, the rm5 part that the layout extracts, in series with 1.0172 ohm for the rest of the spiral's series R (`lna/spirals.list`). At tt and 1.80 V the source sits 11.2 mV above vss, about 3.4 ohm at 3.261 mA, from the command below at commit ff3453d. M1's Vds is taken from its drain to its source. Lg carries no DC current and is left out. Ld is left out as well, and M2's drain is at vdd. `ramp.spice` holds the same circuit with vdd ramped from 0 V and every node starting at zero, and `resistor.spice` holds one core resistor segment. Each corner's header has the sections, order and parameters of the header that `signoff sim` writes for the locked limits: the process, res and cap parameter files, the kit's models, the process corner and the res and cap corner files, seed 1, the temperature and vdd. Every ngspice run uses one thread, and the driver runs four at a time.
 
 The whole study runs with one command from the repository root. It writes its tables to `build/bias_study/tables.md` and the operating points to `build/bias_study/values.csv`, and keeps each run's folder in a new temporary folder unless `--scratch` names one.
 
@@ -79,45 +79,45 @@ The points are listed below. The nine binding points are the three corners of th
 
 ## 4. Operating points
 
-The Vbe/R reference gives the operating points below, from `python3 lna/bias_study/run_study.py` at commit (the commit of this change). M1's gm and Vds are taken from its operating point in the full circuit, with Ls in its source. The bias column is the supply current less M2's drain current, and the last column is M1's Vds less that of the reference device `xmr`.
+The Vbe/R reference gives the operating points below, from `python3 lna/bias_study/run_study.py` at commit ff3453d. M1's gm and Vds are taken from its operating point in the full circuit, with Ls in its source. The bias column is the supply current less M2's drain current, and the last column is M1's Vds less that of the reference device `xmr`.
 
 | point | M1 Id (mA) | M1 gm (mS) | Idd (mA) | bias (uA) | M1 Vds - Vdsat (mV) | M1 Vds - xmr Vds (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1.62 | 3.200 | 50.4 | 3.287 | 87 | 300 | +2 |
-| tt_1.80 | 3.270 | 51.2 | 3.359 | 89 | 312 | +8 |
-| tt_1.98 | 3.330 | 52.0 | 3.421 | 91 | 322 | +13 |
-| ss_1.62 | 2.718 | 45.4 | 2.793 | 75 | 282 | -7 |
-| ss_1.80 | 2.776 | 46.1 | 2.852 | 77 | 293 | -2 |
-| ss_1.98 | 2.825 | 46.8 | 2.903 | 79 | 302 | +2 |
-| ff_1.62 | 3.934 | 57.1 | 4.037 | 103 | 323 | +15 |
-| ff_1.80 | 4.030 | 58.3 | 4.135 | 105 | 334 | +21 |
-| ff_1.98 | 4.112 | 59.3 | 4.218 | 107 | 344 | +26 |
-| ss_cold | 3.108 | 57.5 | 3.194 | 86 | 342 | -4 |
-| ff_hot | 3.362 | 43.2 | 3.449 | 86 | 258 | +13 |
-| ss_lowrc_1.62 | 3.692 | 57.6 | 3.794 | 101 | 273 | -10 |
-| ss_lowrc_1.98 | 3.834 | 59.3 | 3.940 | 106 | 293 | -1 |
-| ff_highrc_1.62 | 2.907 | 45.3 | 2.984 | 77 | 329 | +17 |
-| ff_highrc_1.98 | 3.041 | 47.1 | 3.121 | 79 | 350 | +28 |
+| tt_1.62 | 3.191 | 50.3 | 3.279 | 87 | 300 | +2 |
+| tt_1.80 | 3.261 | 51.1 | 3.350 | 89 | 312 | +8 |
+| tt_1.98 | 3.321 | 51.9 | 3.412 | 91 | 322 | +13 |
+| ss_1.62 | 2.711 | 45.3 | 2.786 | 75 | 282 | -7 |
+| ss_1.80 | 2.768 | 46.0 | 2.845 | 77 | 293 | -2 |
+| ss_1.98 | 2.817 | 46.7 | 2.895 | 79 | 302 | +2 |
+| ff_1.62 | 3.924 | 57.0 | 4.027 | 103 | 323 | +15 |
+| ff_1.80 | 4.019 | 58.2 | 4.124 | 105 | 334 | +21 |
+| ff_1.98 | 4.101 | 59.2 | 4.208 | 107 | 344 | +26 |
+| ss_cold | 3.099 | 57.4 | 3.185 | 86 | 342 | -4 |
+| ff_hot | 3.355 | 43.1 | 3.441 | 86 | 258 | +13 |
+| ss_lowrc_1.62 | 3.683 | 57.5 | 3.784 | 101 | 273 | -10 |
+| ss_lowrc_1.98 | 3.824 | 59.2 | 3.929 | 106 | 293 | -1 |
+| ff_highrc_1.62 | 2.899 | 45.2 | 2.976 | 77 | 329 | +17 |
+| ff_highrc_1.98 | 3.033 | 47.0 | 3.112 | 79 | 350 | +28 |
 
 The beta multiplier gives the operating points below, from the same command at the same commit.
 
 | point | M1 Id (mA) | M1 gm (mS) | Idd (mA) | bias (uA) | M1 Vds - Vdsat (mV) | M1 Vds - xmr Vds (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1.62 | 3.124 | 49.4 | 3.209 | 85 | 292 | +2 |
-| tt_1.80 | 3.272 | 51.3 | 3.361 | 89 | 312 | +8 |
-| tt_1.98 | 3.409 | 52.9 | 3.502 | 93 | 330 | +13 |
-| ss_1.62 | 2.437 | 41.6 | 2.504 | 66 | 247 | -7 |
-| ss_1.80 | 2.556 | 43.2 | 2.626 | 70 | 265 | -2 |
-| ss_1.98 | 2.669 | 44.7 | 2.743 | 74 | 283 | +2 |
-| ff_1.62 | 4.284 | 61.3 | 4.398 | 114 | 354 | +17 |
-| ff_1.80 | 4.492 | 63.8 | 4.611 | 119 | 376 | +24 |
-| ff_1.98 | 4.678 | 66.1 | 4.801 | 124 | 396 | +31 |
-| ss_cold | 1.852 | 38.3 | 1.900 | 48 | 189 | -3 |
-| ff_hot | 5.392 | 63.3 | 5.540 | 148 | 436 | +25 |
-| ss_lowrc_1.62 | 4.330 | 64.9 | 4.451 | 122 | 332 | -11 |
-| ss_lowrc_1.98 | 4.737 | 69.4 | 4.872 | 134 | 379 | -1 |
-| ff_highrc_1.62 | 2.432 | 38.9 | 2.495 | 63 | 272 | +14 |
-| ff_highrc_1.98 | 2.670 | 42.1 | 2.738 | 69 | 305 | +24 |
+| tt_1.62 | 3.116 | 49.3 | 3.201 | 85 | 292 | +2 |
+| tt_1.80 | 3.263 | 51.1 | 3.352 | 89 | 312 | +8 |
+| tt_1.98 | 3.400 | 52.8 | 3.493 | 93 | 331 | +13 |
+| ss_1.62 | 2.431 | 41.5 | 2.498 | 66 | 247 | -7 |
+| ss_1.80 | 2.549 | 43.1 | 2.620 | 70 | 265 | -2 |
+| ss_1.98 | 2.662 | 44.6 | 2.736 | 74 | 283 | +2 |
+| ff_1.62 | 4.272 | 61.2 | 4.386 | 114 | 354 | +17 |
+| ff_1.80 | 4.479 | 63.7 | 4.598 | 119 | 376 | +24 |
+| ff_1.98 | 4.664 | 65.9 | 4.788 | 124 | 396 | +31 |
+| ss_cold | 1.848 | 38.3 | 1.897 | 48 | 189 | -3 |
+| ff_hot | 5.375 | 63.2 | 5.523 | 148 | 436 | +25 |
+| ss_lowrc_1.62 | 4.317 | 64.8 | 4.439 | 122 | 332 | -11 |
+| ss_lowrc_1.98 | 4.723 | 69.2 | 4.857 | 134 | 379 | -1 |
+| ff_highrc_1.62 | 2.426 | 38.8 | 2.489 | 63 | 272 | +14 |
+| ff_highrc_1.98 | 2.663 | 42.0 | 2.731 | 69 | 305 | +24 |
 
 ## 5. Spread and choice
 
@@ -125,14 +125,14 @@ The spread of M1's current and gm against tt at 1.80 V is summarised below, from
 
 | reference | points | M1 Id (mA) | M1 Id vs tt (%) | M1 gm (mS) | M1 gm vs tt (%) | Idd max (mA) |
 | --- | --- | --- | --- | --- | --- | --- |
-| Vbe/R | nine binding | 2.718 to 4.112 | -16.9 to +25.7 | 45.4 to 59.3 | -11.4 to +15.8 | 4.218 |
-| Vbe/R | crossings | 2.907 to 3.834 | -11.1 to +17.2 | 43.2 to 59.3 | -15.7 to +15.7 | 3.940 |
-| beta multiplier | nine binding | 2.437 to 4.678 | -25.5 to +43.0 | 41.6 to 66.1 | -18.9 to +28.9 | 4.801 |
-| beta multiplier | crossings | 1.852 to 5.392 | -43.4 to +64.8 | 38.3 to 69.4 | -25.2 to +35.4 | 5.540 |
+| Vbe/R | nine binding | 2.711 to 4.101 | -16.9 to +25.8 | 45.3 to 59.2 | -11.4 to +15.8 | 4.208 |
+| Vbe/R | crossings | 2.899 to 3.824 | -11.1 to +17.2 | 43.1 to 59.2 | -15.6 to +15.7 | 3.929 |
+| beta multiplier | nine binding | 2.431 to 4.664 | -25.5 to +43.0 | 41.5 to 65.9 | -18.9 to +28.9 | 4.788 |
+| beta multiplier | crossings | 1.848 to 5.375 | -43.4 to +64.7 | 38.3 to 69.2 | -25.2 to +35.4 | 5.523 |
 
-The Vbe/R reference is built. Its spread is set mostly by the sheet resistance of res_xhigh_po, 15 % either way at the res corners, which moves Veb/R by -13 to +18 %. The rest comes from the supply (+4.1 % from 1.62 to 1.98 V at tt, through the pfet mirror's output conductance and M2's DIBL) and from the ff devices. The highest supply current at a binding point is 4.218 mA at ff, low R and 1.98 V, which leaves 0.782 mA under the 5 mA row. The beta multiplier's current goes as the inverse square of R, and its M1 is in moderate inversion at l = 0.15 um, where the constant-gm property of the core does not carry over. It reaches 4.801 mA at ff, low R and 1.98 V, which leaves 0.199 mA under the idd row, and 5.540 mA at the ff_hot crossing, above it.
+The Vbe/R reference is built. Its spread is set mostly by the sheet resistance of res_xhigh_po, 15 % either way at the res corners, which moves Veb/R by -13 to +18 %. The rest comes from the supply (+4.1 % from 1.62 to 1.98 V at tt, through the pfet mirror's output conductance and M2's DIBL) and from the ff devices. The highest supply current at a binding point is 4.208 mA at ff, low R and 1.98 V, which leaves 0.792 mA under the 5 mA row. The beta multiplier's current goes as the inverse square of R, and its M1 is in moderate inversion at l = 0.15 um, where the constant-gm property of the core does not carry over. It reaches 4.788 mA at ff, low R and 1.98 V, which leaves 0.212 mA under the idd row, and 5.523 mA at the ff_hot crossing, above it.
 
-With the Vbe/R reference M1 keeps at least 257 mV of Vds - Vdsat at every point of sections 4 and 6 (ff, low R, 85 degC and 1.62 V, with the card's resistor coefficients), and 342 mV at ss, 1.62 V and -40 degC, against the 100 mV required. The beta multiplier leaves 189 mV there, and 168 mV with the card's coefficients. The lowest gm of the Vbe/R reference at a binding point is 45.4 mS at ss and 1.62 V, 11.4 % under tt. Its effect on S21 and NF is read from the LNA's rf testbench (LNA testbenches, section 2), not from this study.
+With the Vbe/R reference M1 keeps at least 257 mV of Vds - Vdsat at every point of sections 4 and 6 (ff, low R, 85 degC and 1.62 V, with the card's resistor coefficients), and 342 mV at ss, 1.62 V and -40 degC, against the 100 mV required. The beta multiplier leaves 189 mV there, and 168 mV with the card's coefficients. The lowest gm of the Vbe/R reference at a binding point is 45.3 mS at ss and 1.62 V, 11.4 % under tt. Its effect on S21 and NF is read from the LNA's rf testbench (LNA testbenches, section 2), not from this study.
 
 ## 6. Temperature and the resistor model
 
@@ -148,16 +148,16 @@ The study therefore runs every point away from 27 degC a second time, with each 
 
 | reference | point | body R factor | M1 Id (mA) | M1 gm (mS) | Idd (mA) | M1 Vds - Vdsat (mV) | M1 Id, flat R (mA) | Idd, flat R (mA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Vbe/R | ss_cold | 1.182 | 2.689 | 51.5 | 2.762 | 344 | 3.108 | 3.194 |
-| Vbe/R | ff_hot | 0.871 | 3.808 | 47.6 | 3.908 | 257 | 3.362 | 3.449 |
-| Vbe/R | tt_cold | 1.172 | 3.200 | 57.9 | 3.286 | 365 | 3.671 | 3.771 |
-| Vbe/R | ff_cold | 1.162 | 3.942 | 68.0 | 4.045 | 386 | 4.492 | 4.611 |
-| beta multiplier | ss_cold | 1.182 | 1.419 | 30.8 | 1.455 | 168 | 1.852 | 1.900 |
-| beta multiplier | ff_hot | 0.871 | 6.553 | 73.4 | 6.740 | 475 | 5.392 | 5.540 |
-| beta multiplier | tt_cold | 1.172 | 1.818 | 36.9 | 1.864 | 199 | 2.352 | 2.413 |
-| beta multiplier | ff_cold | 1.162 | 2.463 | 45.6 | 2.524 | 239 | 3.156 | 3.237 |
+| Vbe/R | ss_cold | 1.182 | 2.682 | 51.4 | 2.755 | 344 | 3.099 | 3.185 |
+| Vbe/R | ff_hot | 0.871 | 3.799 | 47.5 | 3.898 | 257 | 3.355 | 3.441 |
+| Vbe/R | tt_cold | 1.172 | 3.192 | 57.8 | 3.277 | 365 | 3.661 | 3.761 |
+| Vbe/R | ff_cold | 1.162 | 3.932 | 67.9 | 4.035 | 386 | 4.480 | 4.599 |
+| beta multiplier | ss_cold | 1.182 | 1.416 | 30.8 | 1.452 | 168 | 1.848 | 1.897 |
+| beta multiplier | ff_hot | 0.871 | 6.531 | 73.2 | 6.717 | 475 | 5.375 | 5.523 |
+| beta multiplier | tt_cold | 1.172 | 1.815 | 36.9 | 1.861 | 199 | 2.347 | 2.408 |
+| beta multiplier | ff_cold | 1.162 | 2.458 | 45.5 | 2.520 | 239 | 3.149 | 3.230 |
 
-With the card's coefficients, the Vbe/R current at ss, 1.62 V and -40 degC is 1.1 % under its value at 27 degC (2.718 mA), and at ff, 1.62 V and 85 degC it is 3.2 % under it (3.934 mA). With the flat resistor that signoff and the crossing run simulate, the current rises at -40 degC with Veb, 14 to 16 % above the corrected value, and ff at -40 degC and 1.62 V reaches an Idd of 4.611 mA. That point is outside the binding points and the crossings, but it must be kept in mind when the crossing run is read. The beta multiplier moves much further, from 1.419 mA at ss and -40 degC to 6.553 mA at ff and 85 degC.
+With the card's coefficients, the Vbe/R current at ss, 1.62 V and -40 degC is 1.1 % under its value at 27 degC (2.711 mA), and at ff, 1.62 V and 85 degC it is 3.2 % under it (3.924 mA). With the flat resistor that signoff and the crossing run simulate, the current rises at -40 degC with Veb, 14 to 16 % above the corrected value, and ff at -40 degC and 1.62 V reaches an Idd of 4.599 mA. That point is outside the binding points and the crossings, but it must be kept in mind when the crossing run is read. The beta multiplier moves much further, from 1.416 mA at ss and -40 degC to 6.531 mA at ff and 85 degC.
 
 ## 7. Core headroom
 
@@ -201,11 +201,11 @@ Note that ngspice's default trapezoidal method gave one false transient solution
 
 ## 9. Known limits
 
-- The spread of M1's current over the nine binding points is -16.9 to +25.7 %, wider on the high side than the 20 % of the architecture's budget. The supply current stays at or under 4.218 mA, but S21 and NF at ss and 1.62 V (gm 45.4 mS) are not part of this study.
+- The spread of M1's current over the nine binding points is -16.9 to +25.8 %, wider on the high side than the 20 % of the architecture's budget. The supply current stays at or under 4.208 mA, but S21 and NF at ss and 1.62 V (gm 45.3 mS) are not part of this study.
 - The core has almost no headroom on MP1 at ss, 1.62 V and -40 degC (section 7).
 - Mismatch is not part of this study (the core pair, the 16:1 pfet copy and the 1:50 mirror from two fingers of M1's size), and the mc_yield row runs at tt only.
 - The noise that the bias network puts on M1's gate and its supply rejection at RF were not simulated.
 - The temperature results with the card's coefficients rest on scaled resistor lengths, because ngspice drops the body tc of res_xhigh_po. Signoff and the crossing run simulate the flat resistor.
-- At tt and 1.80 V M1 carries 3.270 mA at a Vds of 0.391 V, with vcas at 1.164 V. The sizing of the LNA core still holds M1 at 3.50 mA and 0.35 V with M2's gate at 1.111 V, and must be redone at the new operating point.
-- Only Ls's DC resistance is in the study. Its rm5 part follows the kit's met5 sheet resistance and temperature coefficient, while the 1.0034 ohm of the rest of its series R is the 27 degC value at every point. M2's drain is at vdd, without the DC resistance of Ld.
+- At tt and 1.80 V M1 carries 3.261 mA at a Vds of 0.391 V, with vcas at 1.164 V. The sizing of the LNA core (`lna/sizing.out`) holds M1 at 3.27 mA, 0.3 % above this current, with M2's gate at 1.164 V. It takes M1's source at vss, without the 11.2 mV that Ls's DC resistance puts on it.
+- Only Ls's DC resistance is in the study. Its rm5 part follows the kit's met5 sheet resistance and temperature coefficient, while the 1.0172 ohm of the rest of its series R is the 27 degC value at every point. M2's drain is at vdd, without the DC resistance of Ld.
 - M1, M2, the gate resistor and Ls's resistance stand in for the LNA schematic. M1 at 100 fingers is longer than one mos row, for which `crescent::mos_check` accepts at most 33 fingers of w = 5 um at l = 0.15 um.
