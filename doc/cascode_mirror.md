@@ -48,7 +48,7 @@ LVS sees M1 to M4 as four devices, because the dummies are tied to B and the uni
 
 The `mirror` testbench runs every cell named on its command line in one ngspice operating point, at the corner and supply that signoff sets. Each cell has its own sources, as follows:
 
-- The input current is an ideal source into IN (nfet) or out of IN (pfet), of 5 uA (nfet) or 1.25 uA (pfet) per square of M1, so Iin = density · nf · w / l.
+- The input current is an ideal source into IN (nfet) or out of IN (pfet), of 5 uA (nfet) or 1.25 uA (pfet) per square of M1, so Iin = density * nf * w / l.
 - VC is the gate of a diode-connected copy of one M3 unit (kit device, `nf` fingers of `w` at `lc`) that carries Iin with its source lifted 0.3 V above S by an ideal source. M3 then runs at the copy's current and body bias, so M1's drain sits near 0.3 V above S at every corner and supply.
 - OUT is held at half the supply, and S and B are at ground (nfet) or at the supply (pfet).
 
@@ -56,15 +56,15 @@ The bench prints the figures below for each cell. It exits non-zero when ngspice
 
 | figure | meaning |
 |---|---|
-| `ratio_err_pct` | 100 (Iout / (N Iin) − 1) |
+| `ratio_err_pct` | 100 (Iout / (N Iin) - 1) |
 | `iin_ua`, `iout_ua` | input and output current |
-| `m1_margin_mv` to `m4_margin_mv` | least \|Vds\| − \|Vdsat\| over the fingers of M1 to M4 |
+| `m1_margin_mv` to `m4_margin_mv` | least \|Vds\| - \|Vdsat\| over the fingers of M1 to M4 |
 
 The devices are found in the netlist by how they connect, so the bench reads both a schematic and an extracted netlist, where a net is split into pieces named NET__*.
 
 ## 4. Test instances
 
-Both test instances use ratio 4 with w = 2 um, nf = 2, l = 2 um and lc = 0.5 um (`crescent_mirror_n_r4_w2_nf2_l2_lc0p5` and `crescent_mirror_p_r4_w2_nf2_l2_lc0p5`, 587.55 um² each). The sizes were chosen by simulation of the schematic over tt, ss and ff and 1.62, 1.80 and 1.98 V with this bias.
+Both test instances use ratio 4 with w = 2 um, nf = 2, l = 2 um and lc = 0.5 um (`crescent_mirror_n_r4_w2_nf2_l2_lc0p5` and `crescent_mirror_p_r4_w2_nf2_l2_lc0p5`, 587.55 um^2 each). The sizes were chosen by simulation of the schematic over tt, ss and ff and 1.62, 1.80 and 1.98 V with this bias.
 
 - The mirror length sets the ratio error that remains from the small drain voltage difference between M1 and M2. At w = 2 um, nf = 2 and lc = 0.5 um the worst error was 0.35 % at l = 0.15 um, 0.07 % at 1 um and 0.04 % at 2 um. The long devices also match better, which the mirror_ratio row does not simulate.
 - The input current density keeps Vdsat of M1 and M2 near 0.19 V, so they hold more than 100 mV over it below the 0.3 V lift. The pfet takes a quarter of the nfet's current per square for its lower mobility. Its output stack at 1.62 V then leaves M4 0.51 V, about 400 mV above its saturation voltage.
@@ -74,5 +74,5 @@ The extracted ("rc") results over the nine points are summarized below, from `si
 
 | cell | Iin | ratio_err_pct | least M1, M2 margin | least M3, M4 margin |
 |---|---|---|---|---|
-| nfet | 10 uA | −0.065 to −0.034 % | 109 mV (ss) | 348 mV (ff) |
-| pfet | 2.5 uA | −0.048 to −0.031 % | 112 mV (ss) | 402 mV (ss) |
+| nfet | 10 uA | -0.065 to -0.034 % | 109 mV (ss) | 348 mV (ff) |
+| pfet | 2.5 uA | -0.048 to -0.031 % | 112 mV (ss) | 402 mV (ss) |

@@ -45,8 +45,8 @@ The figures are defined in the table below. In-band figures are the worst over 2
 | `s21_db` | dB | lowest 20 log10 \|S21\| in band |
 | `s11_db` | dB | highest 20 log10 \|S11\| in band |
 | `nf_db` | dB | highest NF in band (section 2.3) |
-| `k_min` | 1 | lowest K = (1 − \|S11\|² − \|S22\|² + \|Δ\|²) / (2 \|S12 S21\|) over 0.1 to 20 GHz |
-| `delta_max` | 1 | highest \|Δ\| = \|S11 S22 − S12 S21\| over 0.1 to 20 GHz |
+| `k_min` | 1 | lowest K = (1 - \|S11\|^2 - \|S22\|^2 + \|Delta\|^2) / (2 \|S12 S21\|) over 0.1 to 20 GHz |
+| `delta_max` | 1 | highest \|Delta\| = \|S11 S22 - S12 S21\| over 0.1 to 20 GHz |
 | `idd_ma` | mA | current drawn from the `vdd` source at the operating point |
 | `match_ghz` | GHz | frequency of the lowest S11 over 0.1 to 20 GHz, on the 10 MHz grid |
 | `nf_2g44_db` | dB | NF at 2.44 GHz |
@@ -57,9 +57,9 @@ The figures are defined in the table below. In-band figures are the worst over 2
 
 The noise figure is referred to the source resistor's noise at the simulation temperature.
 
-F = 1 + e² / (4 k T R0)
+F = 1 + e^2 / (4 k T R0)
 
-Here e is `inoise_spectrum`, the DUT's own noise referred to the open-circuit voltage of the port 1 source (V/√Hz), k = 1.380649e-23 J/K, T = `SIGNOFF_TEMP` + 273.15 K and R0 = 50 ohm. The load is the noiseless port 2 termination. The bench checks that ngspice ran every analysis at `SIGNOFF_TEMP`. With this definition a matched passive network has F equal to its loss at any temperature, which the pad of section 5 shows at 27 and 85 degC.
+Here e is `inoise_spectrum`, the DUT's own noise referred to the open-circuit voltage of the port 1 source (V per root Hz), k = 1.380649e-23 J/K, T = `SIGNOFF_TEMP` + 273.15 K and R0 = 50 ohm. The load is the noiseless port 2 termination. The bench checks that ngspice ran every analysis at `SIGNOFF_TEMP`. With this definition a matched passive network has F equal to its loss at any temperature, which the pad of section 5 shows at 27 and 85 degC.
 
 ### 2.4 rf_ok
 
@@ -73,16 +73,16 @@ Two sine sources in series drive `rfin` through 50 ohm, and `rfout` is loaded by
 |---|---|
 | tones | 2.44 and 2.45 GHz |
 | third-order products | 2.43 and 2.46 GHz |
-| input power of each tone | −30 dBm available from 50 ohm (0.02 V peak open-circuit) |
+| input power of each tone | -30 dBm available from 50 ohm (0.02 V peak open-circuit) |
 | transient | 0 to 110 ns, time step at most 5 ps |
 | analysis window | 10 to 110 ns, 20000 samples at 5 ps after `linearize` |
 | solver tolerances | reltol = 1e-5, vntol = 1e-9 |
 
-The 100 ns window holds 243 to 246 whole periods of the four lines, so each falls on an exact bin of a rectangular window. The amplitude A of each line at the load is found by a single-bin DFT, and its power is A² / (2 · 50 ohm).
+The 100 ns window holds 243 to 246 whole periods of the four lines, so each falls on an exact bin of a rectangular window. The amplitude A of each line at the load is found by a single-bin DFT, and its power is A^2 / (2 * 50 ohm).
 
-iip3_dbm = Pin + (P_fund − P_im3) / 2
+iip3_dbm = Pin + (P_fund - P_im3) / 2
 
-Pin is −30 dBm, P_fund is the mean of the two tone powers in dBm, and P_im3 is the higher of the two product powers (the worse product). The bench also prints `gain_db` (P_fund − Pin) and `im3_dbc` (P_im3 − P_fund).
+Pin is -30 dBm, P_fund is the mean of the two tone powers in dBm, and P_im3 is the higher of the two product powers (the worse product). The bench also prints `gain_db` (P_fund - Pin) and `im3_dbc` (P_im3 - P_fund).
 
 The tolerances are tightened because the products lie about 50 dB below the tones. On the kit stand-in of section 5, the default reltol of 1e-3 read 2.292 dBm, while reltol 1e-5 and 1e-6 both read 2.529 dBm, and halving the time step to 2.5 ps moved the result by 0.001 dB.
 
@@ -98,33 +98,33 @@ The stand-ins are in `tests/cases/` and are run by `tests/lna_benches.test` exac
 |---|---|---|
 | `lna_pad.spice` | `lna_pad` | 6 dB pi pad (150, 37.4 and 150 ohm), 1.8 kohm from vdd to vss |
 | `lna_pad.spice` | `lna_pad_tuned` | the same pad behind a series 100 nH and 42.546 fF resonant at 2.44 GHz |
-| `lna_negative.spice` | `lna_unstable`, `lna_stable` | the pad with −82 or −84.5 ohm (a noiseless VCCS) in series with 1 nH and 1.0132 pF across rfin, resonant at 5 GHz |
+| `lna_negative.spice` | `lna_unstable`, `lna_stable` | the pad with -82 or -84.5 ohm (a noiseless VCCS) in series with 1 nH and 1.0132 pF across rfin, resonant at 5 GHz |
 | `lna_amp.spice` | `lna_amp` | noiseless gain of 8 behind a 50 ohm termination, 50 ohm output, 20 kohm feedback |
-| `lna_cubic.spice` | `lna_cubic`, `lna_linear` | y = 4x − 160x³ (or 4x) of V(rfin) behind a 50 ohm termination, driving rfout through 50 ohm |
-| `lna_kit_cs.spice` | `lna_kit_cs` | common-source sky130_fd_pr__nfet_01v8 (8 × 5 um, L = 0.15 um) with ideal coupling capacitors |
+| `lna_cubic.spice` | `lna_cubic`, `lna_linear` | y = 4x - 160x^3 (or 4x) of V(rfin) behind a 50 ohm termination, driving rfout through 50 ohm |
+| `lna_kit_cs.spice` | `lna_kit_cs` | common-source sky130_fd_pr__nfet_01v8 (8 x 5 um, L = 0.15 um) with ideal coupling capacitors |
 
-The series arm of the pad is 37.4 ohm rather than 37.5 ohm, because an exact match gives S11 = 0 and an infinite dB value, which the bench refuses. The expected values are computed in the test from the element values. For the passive stand-ins the S-matrix follows from the Z matrix, and F is the inverse of the available gain from 50 ohm, (1 − \|S22\|²) / \|S21\|². For the cubic source the intercept lies at A² = (4/3) \|a1/a3\|, and the compression of the tones by (9/4) a3 A² / a1 = −0.9 % is also taken into account. The results below were produced by `tclsh tests/lna_benches.test` at commit ff3453d.
+The series arm of the pad is 37.4 ohm rather than 37.5 ohm, because an exact match gives S11 = 0 and an infinite dB value, which the bench refuses. The expected values are computed in the test from the element values. For the passive stand-ins the S-matrix follows from the Z matrix, and F is the inverse of the available gain from 50 ohm, (1 - \|S22\|^2) / \|S21\|^2. For the cubic source the intercept lies at A^2 = (4/3) \|a1/a3\|, and the compression of the tones by (9/4) a3 A^2 / a1 = -0.9 % is also taken into account. The results below were produced by `tclsh tests/lna_benches.test` at commit ff3453d.
 
 | stand-in | figure | expected | bench | tolerance in the test |
 |---|---|---|---|---|
-| `lna_pad` | `s21_db` | −6.0129 (−6.0) | −6.0129 | 0.001 dB (0.05 dB) |
+| `lna_pad` | `s21_db` | -6.0129 (-6.0) | -6.0129 | 0.001 dB (0.05 dB) |
 | `lna_pad` | `nf_db` | 6.0129 (6.0) | 6.0129 | 0.001 dB (0.05 dB) |
 | `lna_pad` | `k_min` | 2.12167 (2.125) | 2.12167 | 1e-4 (1 %) |
-| `lna_pad` | `s11_db` | −67.036 | −67.036 | 0.01 dB, and below −60 dB |
+| `lna_pad` | `s11_db` | -67.036 | -67.036 | 0.01 dB, and below -60 dB |
 | `lna_pad` | `delta_max` | 0.25044 | 0.25044 | 1e-4 |
 | `lna_pad` | `idd_ma` | 1.0000 | 1.00000 | 1e-4 mA |
 | `lna_pad` | `rf_ok` | 0 | 0 | exact |
 | `lna_pad` at 85 degC | `nf_db` | 6.0129 | 6.0129 | 0.001 dB |
-| `lna_pad_tuned` | `s21_db` at 2.4835 GHz | −7.1318 | −7.1318 | 0.001 dB |
-| `lna_pad_tuned` | `s11_db` at 2.4835 GHz | −6.437 | −6.437 | 0.002 dB |
+| `lna_pad_tuned` | `s21_db` at 2.4835 GHz | -7.1318 | -7.1318 | 0.001 dB |
+| `lna_pad_tuned` | `s11_db` at 2.4835 GHz | -6.437 | -6.437 | 0.002 dB |
 | `lna_pad_tuned` | `nf_db` at 2.4835 GHz | 7.0697 | 7.0697 | 0.001 dB |
 | `lna_pad_tuned` | `match_ghz` | 2.440 | 2.440 | exact |
 | `lna_unstable` | `k_min` | 0.98203 | 0.98203 | 1e-4, and below 1 |
 | `lna_stable` | `k_min` | 1.01575 | 1.01575 | 1e-4, and above 1 |
 | `lna_amp` | `s21_db`, `nf_db`, `rf_ok` | at least 10, at most 5, 1 | 12.0657, 3.1471, 1 | exact |
-| `lna_cubic` | `iip3_dbm` | −4.771 (formula), −4.810 (with compression) | −4.811 | 0.5 dB, 0.01 dB |
+| `lna_cubic` | `iip3_dbm` | -4.771 (formula), -4.810 (with compression) | -4.811 | 0.5 dB, 0.01 dB |
 | `lna_cubic` | `gain_db` | 5.942 | 5.937 | 0.01 dB |
-| `lna_linear` | `im3_dbc` | below −120 | −140.90 | |
+| `lna_linear` | `im3_dbc` | below -120 | -140.90 | |
 | `lna_kit_cs` | every figure | finite | iip3_dbm = 2.529 | |
 
 In `lna_pad_tuned` the S21 at 2.480 GHz is 0.15 dB above that at 2.4835 GHz, so a sweep that stopped short of the band edge would fail the test. The products of `lna_linear` show the numerical floor of the iip3 bench, 141 dB below the tones. The same file also holds the cases that must fail: a missing netlist, a cell with other ports, a garbled spiral list, a missing, garbled or cut log, a log with an ngspice error, a log of an aborted transient, a noise table written from the wrong plot, a table holding `nan`, a waveform cut short, a band sweep that stops short of its edge, and a header temperature other than `SIGNOFF_TEMP`. The rf_ok step has its own tests in `tests/test_rf_ok.py` (s21 at 9.99 and 10.01 dB, nf at 4.99 and 5.01 dB, a missing or non-finite figure, a garbled limits file, a missing row and a string limit).

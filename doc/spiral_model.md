@@ -26,10 +26,10 @@ The parameters are those of the `spiral` primitive (turns, outer diameter flat t
 | `c_shunt`, `c_a`, `c_b` | F | winding C to substrate, and its halves at A and B |
 | `c_overlap` | F | met5 to met4 C where the turns cross the underpass |
 | `c_srf`, `srf` | F, Hz | C seen at A with B grounded (`c_overlap + c_shunt / 2`) and the self-resonant frequency with it |
-| `q`, `frequency` | 1, Hz | ωL / `r_series` at `frequency` (2.44 GHz) |
+| `q`, `frequency` | 1, Hz | w L / `r_series` at `frequency` (2.44 GHz) |
 | `winding_width`, `winding_length`, `rm5_length`, `underpass_width`, `underpass_length` | um | device sizes |
 | `via_cuts` | 1 | via4 cuts in the pad |
-| `shunt_area`, `shunt_perimeter`, `overlap_area`, `overlap_m5_edge`, `overlap_m4_edge` | um², um | the geometry behind the capacitances |
+| `shunt_area`, `shunt_perimeter`, `overlap_area`, `overlap_m5_edge`, `overlap_m4_edge` | um^2, um | the geometry behind the capacitances |
 
 The subcircuit has the ports below. Its resistors are kit devices (`sky130_fd_pr__res_generic_m5`, `sky130_fd_pr__res_generic_m4` and `mrcvia4` with `m` set to the cut count), so a simulation applies its own corner and temperature to them. The inductor is an ideal element because the kit has no inductor model.
 
@@ -43,19 +43,19 @@ The subcircuit has the ports below. Its resistors are kit devices (`sky130_fd_pr
 
 The inductance is the current-sheet expression for an octagon from Mohan, Hershenson, Boyd and Lee, "Simple Accurate Expressions for Planar Spiral Inductances" (IEEE Journal of Solid-State Circuits, 1999), section III.
 
-L = μ0 n² d_avg c1 / 2 · (ln(c2 / ρ) + c3 ρ + c4 ρ²)
+L = mu0 n^2 d_avg c1 / 2 * (ln(c2 / rho) + c3 rho + c4 rho^2)
 
-Here c1 = 1.07, c2 = 2.29, c3 = 0 and c4 = 0.19, d_avg = (d_out + d_in) / 2, ρ = (d_out − d_in) / (d_out + d_in) and d_in = d_out − 2nw − 2(n − 1)s. At 3 turns, 200 um, w = 10 um and s = 2 um it gives 2.43 nH (`tclsh tests/spiral_model.test`, test spiral-model-l-1, at commit 4503f10). The test file holds the model within 15 % of the modified Wheeler expression with the octagon coefficients of the same paper (K1 = 2.25, K2 = 3.55), and the swapped pair fails it, as finding 1 of the design review of the plan requires.
+Here c1 = 1.07, c2 = 2.29, c3 = 0 and c4 = 0.19, d_avg = (d_out + d_in) / 2, rho = (d_out - d_in) / (d_out + d_in) and d_in = d_out - 2nw - 2(n - 1)s. At 3 turns, 200 um, w = 10 um and s = 2 um it gives 2.43 nH (`tclsh tests/spiral_model.test`, test spiral-model-l-1, at commit 4503f10). The test file holds the model within 15 % of the modified Wheeler expression with the octagon coefficients of the same paper (K1 = 2.25, K2 = 3.55), and the swapped pair fails it, as finding 1 of the design review of the plan requires.
 
 ## 3. Series resistance
 
 The metal resistors use the ngspice `r` model of the kit.
 
-R = rsh (l − 2 short) / (w − 2 dw) · (1 + tc1 (T − Tnom) + tc2 (T − Tnom)²)
+R = rsh (l - 2 short) / (w - 2 dw) * (1 + tc1 (T - Tnom) + tc2 (T - Tnom)^2)
 
 The width w and length l are in um because the kit sets `.option scale=1.0u`, and dw is converted from m with that scale. The via4 R is the `res` of `mrcvia4` with the same temperature factor, divided by the number of cuts. The cuts are counted from the via4 area of the pad and the `squares-grid` rule of the GDS output style in the Magic tech file (0.19 um border, 0.8 um cuts at 0.8 um).
 
-Note that ngspice 45 ignores the kit's `tref = 30` ("unrecognized parameter (tref) - ignored") and refers tc1 and tc2 to its TNOM of 27 degC. The model does the same (Tnom = 27 degC), so that it agrees with every bench that holds the kit device. Tests spiral-model-r-7 and spiral-model-r-8 of `tclsh tests/spiral_model.test` run one `sky130_fd_pr__res_generic_m5` at the winding's w and l and the model subcircuit in ngspice (tt at 27 and 85 degC, hh at −40 and 85 degC) and hold the winding R within 1e-6 and the series R within 1e-5 of the model, at commit 4503f10. Referred to 30 degC, the model fails them.
+Note that ngspice 45 ignores the kit's `tref = 30` ("unrecognized parameter (tref) - ignored") and refers tc1 and tc2 to its TNOM of 27 degC. The model does the same (Tnom = 27 degC), so that it agrees with every bench that holds the kit device. Tests spiral-model-r-7 and spiral-model-r-8 of `tclsh tests/spiral_model.test` run one `sky130_fd_pr__res_generic_m5` at the winding's w and l and the model subcircuit in ngspice (tt at 27 and 85 degC, hh at -40 and 85 degC) and hold the winding R within 1e-6 and the series R within 1e-5 of the model, at commit 4503f10. Referred to 30 degC, the model fails them.
 
 The coefficients are read from the `.lib` section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and the files that it includes. The values of the tt section are listed below, as `echo 'lappend auto_path lib; package require crescent; puts [crescent::spiral_coefficients tt]' | tclsh` prints them at commit 4503f10.
 
@@ -63,14 +63,14 @@ The coefficients are read from the `.lib` section of `$PDK_ROOT/sky130A/libs.tec
 |---|---|---|
 | met5 rsh (`sw_sky130_fd_pr__res_generic_m5_rs`) | 0.0275 ohm/sq | `continuous/parameters_res_nom.spice` |
 | met5 dw (`-sw_m5_dw/2 - m5_dw/2`) | 0.045 um | `continuous/parameters_res_nom.spice`, `continuous/models_resistors.spice` |
-| met5 tc1, tc2 | 3.5e-3, −7.5e-7 | `continuous/models_resistors.spice` |
+| met5 tc1, tc2 | 3.5e-3, -7.5e-7 | `continuous/models_resistors.spice` |
 | met4 rsh, dw | 0.046 ohm/sq, 0.0125 um | the same files |
-| met4 tc1, tc2 | 3.424e-3, −7.739e-7 | `continuous/models_resistors.spice` |
+| met4 tc1, tc2 | 3.424e-3, -7.739e-7 | `continuous/models_resistors.spice` |
 | via4 `rcvia4` | 0.38 ohm a cut | `rescap/res_typical__cap_typical.spice` |
-| via4 tc1, tc2 | 1.77e-3, −1.6e-7 | `continuous/models_resistors.spice` |
+| via4 tc1, tc2 | 1.77e-3, -1.6e-7 | `continuous/models_resistors.spice` |
 | instance scale | 1e-6 | `continuous/models_global.spice` |
 
-The res corners are the sections that include `parameters_res_high.spice` (`hh` and `hl`, met5 rsh 0.032 ohm/sq and dw 0.13 um) and `parameters_res_low.spice` (`ll` and `lh`, 0.022 ohm/sq and −0.04 um), from the same command with the section name. The via4 value differs between the sections of a pair because it comes from the `rescap` file of each section. The FET corners `ss`, `ff`, `sf` and `fs` carry the nominal resistors.
+The res corners are the sections that include `parameters_res_high.spice` (`hh` and `hl`, met5 rsh 0.032 ohm/sq and dw 0.13 um) and `parameters_res_low.spice` (`ll` and `lh`, 0.022 ohm/sq and -0.04 um), from the same command with the section name. The via4 value differs between the sections of a pair because it comes from the `rescap` file of each section. The FET corners `ss`, `ff`, `sf` and `fs` carry the nominal resistors.
 
 ## 4. Capacitance
 
@@ -80,15 +80,15 @@ The coefficients are read from the extract section of `$PDK_ROOT/sky130A/libs.te
 
 | coefficient | value | tech file line |
 |---|---|---|
-| met5 area to substrate | 6.32 aF/um² | `defaultareacap allm5 metal5` |
+| met5 area to substrate | 6.32 aF/um^2 | `defaultareacap allm5 metal5` |
 | met5 perimeter to substrate | 38.85 aF/um | `defaultperimeter allm5 metal5` |
-| met5 to met4 area | 68.33 aF/um² | `defaultoverlap allm5 metal5 allm4 metal4` |
+| met5 to met4 area | 68.33 aF/um^2 | `defaultoverlap allm5 metal5 allm4 metal4` |
 | met5 edge over met4 | 82.82 aF/um | `defaultsideoverlap allm5 metal5 allm4 metal4` |
 | met4 edge under met5 | 46.98 aF/um | `defaultsideoverlap allm4 metal4 allm5 metal5` |
 
 ## 5. Estimates
 
-The self-resonant frequency is estimated as 1 / (2π √(L C)) with C = `c_overlap` + `c_shunt` / 2, the capacitance at A with B grounded. The Q is estimated as ωL / R at 2.44 GHz with the DC series R. Both are estimates, because the model ignores substrate loss and skin effect.
+The self-resonant frequency is estimated as 1 / (2 pi sqrt(L C)) with C = `c_overlap` + `c_shunt` / 2, the capacitance at A with B grounded. The Q is estimated as w L / R at 2.44 GHz with the DC series R. Both are estimates, because the model ignores substrate loss and skin effect.
 
 ## 6. Characteristics
 
@@ -132,4 +132,4 @@ The model ignores substrate loss, skin effect, proximity effect and the capacita
 | `crescent_spiral_n3_d250_w10_s2` | 248.1 | 294.5 | -15.8 % |
 | `crescent_spiral_n4_d230_w8_s2` | 256.6 | 318.9 | -19.5 % |
 
-The R that Magic extracts covers only the rm5 part of the winding, because the slope −1 diagonals are drawn as plain met5 joints (Magic 8.3 gives a res_generic_m5 body with such a diagonal a negative width). In the table of section 6 the rm5 part is 76 % of the winding R for each of the three cells, so the extracted R is about 24 % under `r_winding` and the spiral_r row stays open. `make check-spiral` holds the extracted pieces to `r_rm5` instead, within the row's 10 %, and read -0.013 to -0.005 % at commit 4503f10.
+The R that Magic extracts covers only the rm5 part of the winding, because the slope -1 diagonals are drawn as plain met5 joints (Magic 8.3 gives a res_generic_m5 body with such a diagonal a negative width). In the table of section 6 the rm5 part is 76 % of the winding R for each of the three cells, so the extracted R is about 24 % under `r_winding` and the spiral_r row stays open. `make check-spiral` holds the extracted pieces to `r_rm5` instead, within the row's 10 %, and read -0.013 to -0.005 % at commit 4503f10.

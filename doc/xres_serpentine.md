@@ -42,9 +42,9 @@ Segment i is placed at x = i (width + 0.48 um). The body is drawn 0.16 um shorte
 
 `crescent::xres_serpentine_resistance PARAMETERS ?TEMP? ?SECTION?` returns the resistance in ohm at TEMP in degC (default 27) and the model library section SECTION (default `tt`). `crescent::xres_serpentine_figures` returns the parts as a dictionary. Each segment is the kit device at zero bias, with a body and two heads.
 
-R = n (rs · leff / wc + 2 · h / (wc + wh) · f_head · k_head(T)) + (n − 1) · R_joint
+R = n (rs * leff / wc + 2 * h / (wc + wh) * f_head * k_head(T)) + (n - 1) * R_joint
 
-Here leff = l − dl, weff = w − dw + 2 polycd, wc = weff − kc · max(wk − w, 0) and k_head(T) = 1 + tc1 (T − tnom) + tc2 (T − tnom)². The li joint is R_joint = rsh_li · 0.48 / (2.16 − 2 dw_li), with the li model's tc1 and tc2 about 27 degC. The li over a contact area is part of the kit's head and is not counted again.
+Here leff = l - dl, weff = w - dw + 2 polycd, wc = weff - kc * max(wk - w, 0) and k_head(T) = 1 + tc1 (T - tnom) + tc2 (T - tnom)^2. The li joint is R_joint = rsh_li * 0.48 / (2.16 - 2 dw_li), with the li model's tc1 and tc2 about 27 degC. The li over a contact area is part of the kit's head and is not counted again.
 
 Every coefficient is read when the model is called, from the `.lib` section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and every file that it includes at any depth. The form of the kit's subcircuit is checked before its numbers are taken. The sized device (for example sky130_fd_pr__res_xhigh_po_0p69) must place the generic one at its own width, and a missing or garbled file, section, parameter or form fails with an error. `crescent::xres_model_library` names another library file in place of the kit's. The tt values are listed below, as `echo 'lappend auto_path lib; package require crescent; puts [crescent::xres_coefficients res_xhigh_po 0.69 tt]' | tclsh` prints them at commit 7e135ff.
 
@@ -55,17 +55,17 @@ Every coefficient is read when the model is called, from the `.lib` section of `
 | polycd (`sw_polycd`) | 0 | `continuous/parameters_fet_tt.spice` |
 | dl, dw | 0.0592 um, 0.056 um | `continuous/models_resistors.spice` |
 | kc, wk | 0.0672, 0.69 um | `continuous/models_resistors.spice` |
-| h, wh | 188.2 ohm·um, 1.41 um | `continuous/models_resistors.spice` |
-| head tc1, tc2, tnom | −4.3e-4, −1.3e-5, 25 degC | `continuous/models_resistors.spice` |
+| h, wh | 188.2 ohm um, 1.41 um | `continuous/models_resistors.spice` |
+| head tc1, tc2, tnom | -4.3e-4, -1.3e-5, 25 degC | `continuous/models_resistors.spice` |
 | sized devices | w = 0.35 to 5.73 um | `rescap/sky130_fd_pr__model__res.model.spice` |
-| li rsh, dw | 12.3 ohm/sq, −0.0085 um | `continuous/parameters_res_nom.spice`, `continuous/models_resistors.spice` |
-| li tc1, tc2 | 6.045e-4, −3.693e-7 | `continuous/models_resistors.spice` |
+| li rsh, dw | 12.3 ohm/sq, -0.0085 um | `continuous/parameters_res_nom.spice`, `continuous/models_resistors.spice` |
+| li tc1, tc2 | 6.045e-4, -3.693e-7 | `continuous/models_resistors.spice` |
 
-The res corner sections `hh` and `ll` give rs = 2300 and 1700 ohm/sq with f_head = 1.125 and 0.875. Note that the kit writes `2 sw_polycd` unscaled into a width in um, so the FET corners' polycd of ±5.5 nm moves weff by only 1.1e-8 um. The model does the same.
+The res corner sections `hh` and `ll` give rs = 2300 and 1700 ohm/sq with f_head = 1.125 and 0.875. Note that the kit writes `2 sw_polycd` unscaled into a width in um, so the FET corners' polycd of +/-5.5 nm moves weff by only 1.1e-8 um. The model does the same.
 
 ## 4. Temperature
 
-The kit gives the body tc1 = −1.47e-3 − 5e-7 · rs (−2.47e-3 at tt) and tc2 = 2.7e-6 about 25 degC. Its value depends on the device voltages, so ngspice 45 turns the body into a behavioural resistor and drops the model card's tc1 and tc2. The model leaves the body at its 25 degC value for the same reason, so that it matches every simulation of the project, and only the heads and the li joints follow the temperature. Test xres-model-6 of `tclsh tests/xres_serpentine.test` runs the kit devices in ngspice at 27, 85 and −40 degC and holds the device part of the model within 1e-6, at commit 7e135ff. A simulated bias current through this resistor therefore shows none of the kit's intended −14 % from 25 to 85 degC.
+The kit gives the body tc1 = -1.47e-3 - 5e-7 * rs (-2.47e-3 at tt) and tc2 = 2.7e-6 about 25 degC. Its value depends on the device voltages, so ngspice 45 turns the body into a behavioural resistor and drops the model card's tc1 and tc2. The model leaves the body at its 25 degC value for the same reason, so that it matches every simulation of the project, and only the heads and the li joints follow the temperature. Test xres-model-6 of `tclsh tests/xres_serpentine.test` runs the kit devices in ngspice at 27, 85 and -40 degC and holds the device part of the model within 1e-6, at commit 7e135ff. A simulated bias current through this resistor therefore shows none of the kit's intended -14 % from 25 to 85 degC.
 
 ## 5. Geometry search
 
@@ -83,22 +83,22 @@ The reach runs from one segment of 0.51 um to `max_segments` segments of `max_le
 
 ## 6. Characteristics
 
-The test instance `crescent_xres_w0p69_l2p115_n3` is three 0.69 um segments of l = 2.115 um, with an outline of 3.03 um by 6.275 um (24.1 um²). Its model figures are given below in ohm, from `echo 'lappend auto_path lib; package require crescent; puts [crescent::xres_serpentine_figures {width 0.69 length 2.115 segments 3} TEMP SECTION]' | tclsh` at commit 7e135ff.
+The test instance `crescent_xres_w0p69_l2p115_n3` is three 0.69 um segments of l = 2.115 um, with an outline of 3.03 um by 6.275 um (24.1 um^2). Its model figures are given below in ohm, from `echo 'lappend auto_path lib; package require crescent; puts [crescent::xres_serpentine_figures {width 0.69 length 2.115 segments 3} TEMP SECTION]' | tclsh` at commit 7e135ff.
 
 | section, temperature | body | head | segment | li joint | total |
 |---|---|---|---|---|---|
 | tt, 27 degC | 6485.17 | 91.99 | 6669.15 | 2.71 | 20012.89 |
-| tt, −40 degC | 6485.17 | 89.59 | 6664.35 | 2.60 | 19998.26 |
+| tt, -40 degC | 6485.17 | 89.59 | 6664.35 | 2.60 | 19998.26 |
 | tt, 85 degC | 6485.17 | 85.39 | 6655.95 | 2.80 | 19973.47 |
 | hh, 27 degC | 7457.95 | 103.49 | 7664.93 | 3.29 | 23001.37 |
 | ll, 27 degC | 5512.40 | 80.49 | 5673.38 | 2.10 | 17024.34 |
 
-The `xres` bench drives P with a DC current for about 10 mV into N at ground, in one ngspice run of the extracted cell, and prints `r_err_pct` = 100 (R_simulated − R_model) / R_model with `r_sim_ohm` and `r_model_ohm`. The row xres_r holds it within ±5 % at tt. The results below are from `signoff run signoff/primitives.toml` at commit 7e135ff.
+The `xres` bench drives P with a DC current for about 10 mV into N at ground, in one ngspice run of the extracted cell, and prints `r_err_pct` = 100 (R_simulated - R_model) / R_model with `r_sim_ohm` and `r_model_ohm`. The row xres_r holds it within +/-5 % at tt. The results below are from `signoff run signoff/primitives.toml` at commit 7e135ff.
 
 | netlist | r_sim_ohm | r_model_ohm | r_err_pct |
 |---|---|---|---|
 | extracted with "rc" | 20247 | 20013 | 1.1698 |
-| bare kit devices (test xres-bench-run-1) | 20007.5 | 20012.9 | −0.027 |
+| bare kit devices (test xres-bench-run-1) | 20007.5 | 20012.9 | -0.027 |
 
 ## 7. Limitations
 
