@@ -155,7 +155,11 @@ The table lists every finding with its current status.
      - The budget counts runs, each issue that adds a bench times one
        extracted run, the search runs inside one transient or in fewer
        steps, and CI is timed pinned to two cores.
-     - The timed CI run in each closing note. Open while benches are added.
+     - The timed CI run in each closing note. With the primitives and the
+       LNA on its schematic, ``.ci/run`` pinned to two cores took 131 s on a
+       clean clone at commit 11bfd86. One rf run on the schematic takes
+       4.7 s on one core, of which the kit's library load is about 4.4 s.
+       Open while benches are added.
    * - 12
      - The fallback offset search spans only the 24 mV of the row's limit. A
        sample with a 60 mV offset resolves normally and reads about 24 mV.

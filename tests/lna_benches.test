@@ -521,5 +521,24 @@ test lna-spiral-7 {an unknown setting fails} -body {
     lnabench::read_spirals [write_file [file join $scratch bad_key.txt] "spiral gate rfin gate 3.4e-09 q=5\n"] lna
 } -returnCodes error -match glob -result {*has a bad setting 'q=5'*}
 
+# -----------------------------------------------------------------------------
+# The LNA schematic: own NF against ngspice's sp noise figure
+# -----------------------------------------------------------------------------
+# The sp noise figure leaves out flicker noise, which the own NF counts, so
+# the two may differ by a few tenths of a dB at 2.44 GHz; a factor of 2 in
+# noise power (3 dB) or a wrong temperature would show far above that.
+
+test lna-schematic-nf {own NF of the LNA at tt, 2.44 GHz, against the sp noise figure} {
+    set text [string map [list ".include \"bias.spice\"" ""] \
+        [benchkit::read_text [file join $root lna lna.spice]]]
+    set netlist [write_file [file join $scratch lna_flat.spice] \
+        "[benchkit::read_text [file join $root lna bias.spice]]\n$text"]
+    set result [run_bench rf lna $netlist kit 27 \
+        [list [file join $root lna spirals_schematic.list]]]
+    set own [figure $result nf_2g44_db]
+    set sp  [figure $result nf_sp_2g44_db]
+    list [expr {$own > 1.0 && $own < 5.0}] [expr {abs($own - $sp) < 0.25}]
+} {1 1}
+
 file delete -force $scratch
 cleanupTests
