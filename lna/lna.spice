@@ -22,11 +22,11 @@
 .param ls_width    = 10
 .param ls_length   = 876.39
 .param ld_width    = 10
-.param ld_length   = 2307.87
+.param ld_length   = 2171.22
 .param cin_unit    = 10
 .param cin_units   = 20
 .param cadd_unit   = 13.56
-.param cout_unit   = 11.93
+.param cout_unit   = 11.74
 .param rbias_seg   = 2.115
 .param cdec_unit   = 20
 .param cdec_units  = 16

@@ -12,6 +12,12 @@ source [file join $root primitives benches common.tcl]
 namespace eval sizing {
     # band and ports
     variable f0          2.44e9
+
+    # The output L-match is centred above the band. The ss corner's high C
+    # pulls it down, and a run on the schematic over tt, ss and ff gave the
+    # most even worst in-band S21 near 2.60 GHz (12.1 to 12.7 dB, against
+    # 11.0 to 14.2 dB when centred at 2.44 GHz).
+    variable f_out       2.60e9
     variable band        {2.400e9 2.4835e9}
     variable band_points 18
     variable rs          50.0
@@ -360,10 +366,10 @@ proc sizing::input_network {core share} {
 # power into 50 ohm, and Ld resonates the drain capacitance, the spiral's own
 # drain-side C and the parallel part of Cout with its load.
 proc sizing::output_network {cdrain} {
-    variable f0
+    variable f_out
     variable rs
     variable ld_bound
-    set w [expr {2 * acos(-1) * $f0}]
+    set w [expr {2 * acos(-1) * $f_out}]
 
     set ld 5e-9
     for {set pass 0} {$pass < 4} {incr pass} {
@@ -491,7 +497,8 @@ proc sizing::main {output} {
     set gm_effective [cabs [cdiv [cmul $drain $zgate] $source]]
     lappend lines [format "gm_effective      = %.4e" $gm_effective]
     lappend lines ""
-    lappend lines "# output network"
+    lappend lines "# output network, centred at f_out"
+    lappend lines [format "f_out             = %.4e" $::sizing::f_out]
     lappend lines [format "ld                = %.4e" [dict get $network ld]]
     lappend lines [format "ld_parallel_r     = %.2f" [dict get $network rp]]
     lappend lines [format "cout              = %.4e" [dict get $network cout]]
