@@ -84,10 +84,11 @@ The table lists every finding with its current status.
      - The fault columns and the share scan of ``lna/sizing.out``. With the
        spirals' series R and Lg's own C at the gate, and the gate's shunt C
        counted, no share makes both faults fail S11: the half-finger fault
-       reads -14.4 to -15.3 dB over the nine points at the chosen share of
-       0.55, while the deleted Cadd reads -8.8 to -9.0 dB and is caught. The
-       half-finger fault is expected to become a listed miss when the fault
-       entries are added with the layout (``lna:spec:s21``).
+       reads -14.2 to -15.0 dB over the nine points at the chosen share of
+       0.55 (``lna/sizing.out`` at commit d876e8c), while the deleted Cadd
+       reads -8.7 to -8.9 dB and is caught. The half-finger fault is
+       expected to become a listed miss when the fault entries are added
+       with the layout (``lna:spec:s21``).
    * - 6
      - Operating-point capacitances leave out the overlap terms (Cgg 209 fF
        against 359 fF from an AC run at W = 300 um). A core sized on them gave
@@ -112,7 +113,8 @@ The table lists every finding with its current status.
        low-voltage cascode.
      - The bias study (``doc/lna_bias_study.md``) chose a Vbe/R reference on
        the pnp array, and M2's gate is its decoupled vcas node. On the
-       schematic the idd row reads at most 4.21 mA at ff, 1.98 V. The idd row
+       schematic the idd row reads at most 4.20 mA at ff, 1.98 V
+       (``signoff run signoff/lna.toml`` at commit d876e8c). The idd row
        after extraction and the crossing run remain open (``lna:spec:idd``,
        ``own:crossings``).
    * - 8
