@@ -9,27 +9,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 
-set failures {}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        lappend ::failures $message
-        puts "crescent-test: FAIL $message"
-    }
-}
+source [file join $root tests magic_common.tcl]
 
 # -----------------------------------------------------------------------------
 # Paint and ports of one cell
 # -----------------------------------------------------------------------------
-
-proc lambda_nm {} {
-    units lambda
-    box values 0 0 1000 1000
-    units microns
-    set size [lindex [box values] 2]
-    units internal
-    return [expr {round($size)}]
-}
 
 # Rectangles of the cell's own paint of one role, in nm, read from its .mag
 # file.
@@ -78,10 +62,10 @@ proc check_case {overrides} {
     set parameters [crescent::diff_pair_check $overrides]
     set cell [crescent::diff_pair_draw $parameters]
     set again [crescent::diff_pair_draw $parameters]
-    expect {$again eq $cell} "$cell: a second draw returned '$again'"
+    expect "$cell: a second draw returns the same cell (got '$again')" {$again eq $cell}
 
     set names [port_names $cell]
-    expect {$names eq {DA DB GA GB S B}} "$cell: ports are '$names'"
+    expect "$cell: ports are DA DB GA GB S B (got '$names')" {$names eq {DA DB GA GB S B}}
 
     set geometry [crescent::diff_pair_geometry $parameters]
     set fingers [dict get [crescent::diff_pair_pattern [dict get $parameters nf]] fingers]
@@ -96,13 +80,13 @@ proc check_case {overrides} {
         if {$x2 <= 0 || $x1 >= $right} { continue }
         set side [expr {$y1 >= $w ? "top" : "bottom"}]
         set j [lsearch -exact $centres [expr {($x1 + $x2) / 2.0}]]
-        expect {$j >= 0} "$cell: poly contact at $rect lies on no finger"
+        expect "$cell: poly contact at $rect lies on a finger" {$j >= 0}
         dict lappend found $side $j
     }
     foreach {side owner} {top A bottom B} {
         set expected [lsearch -all -exact $fingers $owner]
         set got [lsort -integer [dict get $found $side]]
-        expect {$got eq $expected} "$cell: $side contacts on fingers '$got', $owner fingers '$expected'"
+        expect "$cell: $side contacts on the $owner fingers '$expected' (got '$got')" {$got eq $expected}
     }
 
     if {[llength $::failures] == $before} {
@@ -112,10 +96,8 @@ proc check_case {overrides} {
 
 if {[catch {
     package require crescent
-    close [file tempfile scratch]
-    file delete $scratch
-    set crescent::outdir $scratch.d
-    file mkdir $crescent::outdir
+    set scratch [scratch_folder]
+    set crescent::outdir $scratch
 
     check_case {device pfet_01v8_lvt w 4 l 0.5 nf 4}
     check_case {device nfet_01v8 w 2 l 0.15 nf 2}
@@ -124,12 +106,7 @@ if {[catch {
     puts "crescent-test: FAIL [string map {\n { }} $message]"
 }
 if {[info exists scratch]} {
-    file delete -force $scratch.d
+    file delete -force $scratch
 }
 
-if {[llength $failures]} {
-    puts "crescent-test: [llength $failures] failures"
-    exit 1
-}
-puts "crescent-test: pass"
-exit 0
+finish

@@ -13,28 +13,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 
-set failures {}
-
-# The condition is an expression in the caller's scope.
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        lappend ::failures $message
-        puts "crescent-test: FAIL $message"
-    }
-}
+source [file join $root tests magic_common.tcl]
 
 # -----------------------------------------------------------------------------
 # Paint of one cell, read from its .mag file
 # -----------------------------------------------------------------------------
-
-proc lambda_nm {} {
-    units lambda
-    box values 0 0 1000 1000
-    units microns
-    set size [lindex [box values] 2]
-    units internal
-    return [expr {round($size)}]
-}
 
 # Rectangles of the cell's own paint, by Magic type, in nm.
 proc mag_rects {path} {
@@ -232,16 +215,18 @@ proc check_case {label mos overrides} {
     # p+ tap ring at the clearance from the inner bounding box
     set outer [grow $box [expr {$c + $w}]]
     foreach problem [ring_problems $rects $outer $w ptap ptapc] {
-        expect 0 "$label: p-tap ring: $problem"
+        expect "$label: p-tap ring has no fault (found: $problem)" 0
     }
-    foreach rect [group $rects {ptap ptapc ntap ntapc li}] {
-        expect {![overlaps $rect [grow $box $c]]} "$label: tap or li at $rect lies in the clearance"
-    }
+    set inside [lmap rect [group $rects {ptap ptapc ntap ntapc li}] {
+        if {![overlaps $rect [grow $box $c]]} { continue }
+        set rect
+    }]
+    expect "$label: no tap or li lies in the clearance (found: $inside)" {$inside eq {}}
 
     # n+ tap ring in an n-well ring
     if {[dict get $parameters nwell]} {
         set taps [group $rects {ntap ntapc}]
-        expect {[llength $taps] > 0} "$label: no n-tap ring"
+        expect "$label: an n-tap ring is drawn" {[llength $taps] > 0}
         if {[llength $taps]} {
             set n_outer [lindex $taps 0]
             foreach rect $taps {
@@ -251,19 +236,23 @@ proc check_case {label mos overrides} {
                     [expr {max($x2, $ox2)}] [expr {max($y2, $oy2)}]]
             }
             foreach problem [ring_problems $rects $n_outer $w ntap ntapc] {
-                expect 0 "$label: n-tap ring: $problem"
+                expect "$label: n-tap ring has no fault (found: $problem)" 0
             }
             set enclosure [expr {round([crescent::tech::rule nwell_enc_ntap] * 1000)}]
             set wells [group $rects {nwell}]
             foreach side [sides [grow $n_outer $enclosure] [expr {$w + 2 * $enclosure}]] {
-                expect {[covered $wells $side]} "$label: n-well does not enclose the n-tap side $side"
+                expect "$label: n-well encloses the n-tap side $side" {[covered $wells $side]}
             }
             set ptap_space [expr {round([crescent::tech::rule nwell_ptap_space] * 1000)}]
             set well_space [expr {round([crescent::tech::rule nwell_space] * 1000)}]
+            set near_ring {}
+            set near_cell {}
             foreach rect $wells {
-                expect {![overlaps $rect [grow $outer $ptap_space]]} "$label: n-well at $rect is too near the p-tap ring"
-                expect {![overlaps $rect [grow $box $well_space]]} "$label: n-well at $rect is too near the inner cell"
+                if {[overlaps $rect [grow $outer $ptap_space]]} { lappend near_ring $rect }
+                if {[overlaps $rect [grow $box $well_space]]} { lappend near_cell $rect }
             }
+            expect "$label: n-well keeps its space to the p-tap ring (found: $near_ring)" {$near_ring eq {}}
+            expect "$label: n-well keeps its space to the inner cell (found: $near_cell)" {$near_cell eq {}}
         }
     }
 
@@ -275,7 +264,7 @@ proc check_case {label mos overrides} {
         if {$net ni $expected} { lappend expected $net }
     }
     set names [port_names $ring]
-    expect {$names eq $expected} "$label: ports are '$names', expected '$expected'"
+    expect "$label: ports are '$expected' (got '$names')" {$names eq $expected}
 
     if {[llength $::failures] == $before} {
         puts "crescent-test: ok   $label: $ring, ports $names"
@@ -285,15 +274,13 @@ proc check_case {label mos overrides} {
 
 if {[catch {
     package require crescent
-    close [file tempfile scratch]
-    file delete $scratch
-    set crescent::outdir $scratch.d
-    file mkdir $crescent::outdir
+    set scratch [scratch_folder]
+    set crescent::outdir $scratch
 
     # a cell that is not drawn is refused in Magic
     set status [catch {crescent::guard_ring_check {cell nokit_cell}} message]
-    expect {$status == 1 && [string match "*cell = 'nokit_cell' is not drawn*" $message]} \
-        "a cell that is not drawn was not refused ($message)"
+    expect "a cell that is not drawn is refused (got: $message)" \
+        {$status == 1 && [string match "*cell = 'nokit_cell' is not drawn*" $message]}
 
     lassign [check_case "nfet with taps" {} {}] ring rects outer w
     check_case "nfet without taps" {nf 2 dummies 0 tap 0} {}
@@ -315,22 +302,14 @@ if {[catch {
         }
         set problems [ring_problems $cut $outer $w ptap ptapc]
         set found [expr {[lsearch -exact $problems "$layer does not cover the left side"] >= 0}]
-        expect {$found} "a ring with a slice cut out of its $layer passed ($problems)"
-        if {$found} {
-            puts "crescent-test: ok   a slice cut out of the $layer of $ring is found"
-        }
+        expect "a slice cut out of the $layer of $ring is found ($problems)" {$found}
     }
 } message]} {
     lappend failures $message
     puts "crescent-test: FAIL [string map {\n { }} $message]"
 }
 if {[info exists scratch]} {
-    file delete -force $scratch.d
+    file delete -force $scratch
 }
 
-if {[llength $failures]} {
-    puts "crescent-test: [llength $failures] failures"
-    exit 1
-}
-puts "crescent-test: pass"
-exit 0
+finish

@@ -21,6 +21,16 @@ proc scratch_folder {} {
     return $path
 }
 
+# Size of one lambda in nm, read from Magic's units.
+proc lambda_nm {} {
+    units lambda
+    box values 0 0 1000 1000
+    units microns
+    set size [lindex [box values] 2]
+    units internal
+    return [expr {round($size)}]
+}
+
 # The last line is "crescent-test: pass" only when every check passed.
 proc finish {} {
     if {[llength $::failures]} {
