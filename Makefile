@@ -6,6 +6,13 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold sky130A)
 endif
 
+# Magic 8.3 ends with a segmentation fault when HOME is unset or empty, as
+# under env -i, so it gets a scratch folder inside build/.
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p build/home)
+endif
+
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH   := tclsh
 CONFIGS := primitives lna

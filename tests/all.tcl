@@ -47,22 +47,24 @@ foreach test_file [lsort [glob -nocomplain -directory $here *.test]] {
 # Magic test scripts
 # -----------------------------------------------------------------------------
 
+source [file join $here magic_verdict.tcl]
+
 foreach script [lsort [glob -nocomplain -directory $here *_magic.tcl]] {
     incr count
     set name [file tail $script]
     set status [catch {
         exec magic -dnull -noconsole -rcfile $magic_rc $script < /dev/null 2>@1
-    } output]
-    set lines [split [string trim $output] \n]
-    foreach line $lines {
+    } output options]
+    foreach line [split [magic_output $output] \n] {
         if {[string match "crescent-test:*" $line]} { puts $line }
     }
-    if {$status || [lindex $lines end] ne "crescent-test: pass"} {
-        puts $output
-        lappend failures "$name: did not end with a pass (status $status)"
-        incr failed_cases
-    } else {
+    set verdict [magic_verdict $status $output $options]
+    if {$verdict eq "pass"} {
         incr passed_cases
+    } else {
+        puts $output
+        lappend failures "$name: $verdict"
+        incr failed_cases
     }
 }
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-crescent-cells is a library of layout primitives for SKY130 (sky130A), written as Magic Tcl procedures in the package `crescent`. Each procedure draws one parameterised cell and writes it to its own `.mag` file, and Magic writes the GDS. The library is proved on a 2.4 GHz cascode LNA and on the StrongARM and continuous-time comparators of a wake-up receiver. Every block is drawn only from the primitives, is clean in the kit's DRC and in LVS, and must meet its specification after extraction over corners and mismatch.
+crescent-cells is a library of layout primitives for SKY130 (sky130A), written as Magic Tcl procedures in the package `crescent`. Each procedure draws one parameterised cell and writes it to its own `.mag` file, and Magic writes the GDS. The library is to be proved on a 2.4 GHz cascode LNA and on the StrongARM and continuous-time comparators of a wake-up receiver, each block drawn only from the primitives, clean in the kit's DRC and in LVS, and meeting its specification after extraction over corners and mismatch. So far the primitives' test cells are clean in DRC and LVS and meet their rows after extraction, and the LNA exists as a schematic that meets its rows before layout. Neither comparator is built yet.
 
 The primitives built so far are listed below. A cell is named from its parameters, for example `crescent_mos_n_w5_nf8_l0p15`.
 
@@ -12,7 +12,6 @@ The primitives built so far are listed below. A cell is named from its parameter
 | `guard_ring` | closed p+ tap ring (tap, licon, li1, mcon, met1) around a drawn cell, optionally with an n-well ring outside | none, the ring is a wire |
 | `mim_array` | rows by columns of cap_mim_m3_1 units, bottom plates joined on met3 and top plates on met4 | sky130_fd_pr__cap_mim_m3_1 a unit |
 | `spiral` | octagonal met5 spiral with a met4 underpass through via4, the winding marked as met5 resistor (rm5) except its slope -1 diagonals | sky130_fd_pr__res_generic_m5 pieces in series |
-
 | `diff_pair` | two devices interdigitated ABBA in one row, with end dummies and taps, a common source strap on met3 | two FETs |
 | `cascode_mirror` | low-voltage cascode mirror 1:N, nfet or pfet, cascode gate on its own terminal | four FETs |
 | `xres_serpentine` | res_xhigh_po segments of one kit width joined at alternate ends by li1 | res_xhigh_po segments in series |
@@ -71,7 +70,7 @@ Two commands do all the work on a fresh machine.
 | `make` | builds every layout and GDS from source and runs `signoff run` on every configuration |
 | `make test` | builds, runs the own tests (`tclsh tests/all.tcl`) and `make check-spiral`, and then `signoff run` on every configuration |
 
-`.ci/run` runs `make test` and prints `signoff/pending`.
+`.ci/run` runs `make test` and prints `signoff/pending`. Magic 8.3 crashes when HOME is unset, so the Makefile gives it the scratch folder `build/home` in that case, and the test runner reports a Magic run that ends on a signal as a crash.
 
 ## 5. Sign-off
 
@@ -94,6 +93,6 @@ The table gives the folders.
 | `lna/` | sizing, schematic, bias network, bias study and benches of the LNA |
 | `tools/` | own checks and table generators |
 | `signoff/` | configurations, locked limits files and `pending` |
-| `tests/` | tcltest files, Magic test scripts, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` |
+| `tests/` | tcltest files, Magic test scripts, pytest files and `cases/` (inputs written here) |
 | `doc/` | `design_review.rst` and reports |
 | `build/` | everything generated, ignored by git |
