@@ -13,6 +13,14 @@ proc crescent::cascode_mirror_defaults {} {
     ]
 }
 
+# Design bounds beyond the kit's bins. Ratio 16 already puts 17 unit columns
+# in one row, ample for a bias mirror.
+proc crescent::cascode_mirror_maxima {} {
+    return [dict create \
+        ratio  16 \
+    ]
+}
+
 proc crescent::cascode_mirror_devices {} {
     return {nfet_01v8 pfet_01v8}
 }
@@ -20,25 +28,41 @@ proc crescent::cascode_mirror_devices {} {
 proc crescent::cascode_mirror_check {parameters} {
     set parameters [params cascode_mirror $parameters]
     set name [dict get $parameters device]
-    set device [tech::device $name]
+    set device [require_known cascode_mirror device $name devices device]
     if {$name ni [cascode_mirror_devices]} {
         error "crescent: cascode_mirror parameter device = '$name' is not one of [cascode_mirror_devices]"
     }
 
+    # counts
     foreach key {ratio nf} {
         set value [dict get $parameters $key]
         require_number   cascode_mirror $key $value
         require_integer  cascode_mirror $key $value
         require_at_least cascode_mirror $key $value 1
     }
-    foreach key {w l lc} {
-        require_on_grid cascode_mirror $key [dict get $parameters $key]
-    }
-    require_at_least cascode_mirror w  [dict get $parameters w]  [dict get $device wmin]
-    require_at_least cascode_mirror l  [dict get $parameters l]  [dict get $device lmin]
-    require_at_least cascode_mirror lc [dict get $parameters lc] [dict get $device lmin]
+    require_at_most cascode_mirror ratio [dict get $parameters ratio] \
+        [dict get [cascode_mirror_maxima] ratio]
 
-    # the unit cells carry their own limits, such as the latch-up reach
+    # sizes, in the kit's bins
+    foreach {key minimum maximum} [list \
+        w  [dict get $device wmin] [dict get $device wmax] \
+        l  [dict get $device lmin] [dict get $device lmax] \
+        lc [dict get $device lmin] [dict get $device lmax]] {
+        set value [dict get $parameters $key]
+        require_at_least cascode_mirror $key $value $minimum
+        require_at_most  cascode_mirror $key $value $maximum
+        require_on_grid  cascode_mirror $key $value
+    }
+
+    # both units are mos rows with dummies and end taps
+    foreach {role unit} [cascode_mirror_units $parameters] {
+        set unit [params mos $unit]
+        set key [expr {$role eq "mirror" ? "l" : "lc"}]
+        mos_require_reach cascode_mirror nf [dict get $parameters nf] \
+            [mos_max_fingers $unit] $key [dict get $unit l]
+    }
+
+    # the unit cells carry their own limits
     foreach {role unit} [cascode_mirror_units $parameters] {
         if {[catch {mos_check $unit} message]} {
             error "crescent: cascode_mirror $role unit ([string map {"crescent: " ""} $message])"

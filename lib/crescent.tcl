@@ -28,15 +28,21 @@ proc crescent::params {primitive overrides} {
     return $parameters
 }
 
+# Numbers must be plain decimals and counts plain digits, because Tcl's
+# string is double also takes NaN, Inf, blanks, hex and octal (010 is 8 in
+# expr).
 proc crescent::require_number {primitive key value} {
-    if {![string is double -strict $value]} {
-        error "crescent: $primitive parameter $key = '$value' is not a number"
+    if {![regexp {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value]} {
+        error "crescent: $primitive parameter $key = '$value' is not a number (plain decimal only)"
+    }
+    if {!(abs(double($value)) <= 1.7976931348623157e308)} {
+        error "crescent: $primitive parameter $key = '$value' is not a finite number"
     }
 }
 
 proc crescent::require_integer {primitive key value} {
-    if {![string is integer -strict $value]} {
-        error "crescent: $primitive parameter $key = '$value' is not an integer"
+    if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
+        error "crescent: $primitive parameter $key = '$value' is not an integer (plain decimal digits only)"
     }
 }
 
@@ -54,12 +60,28 @@ proc crescent::require_at_most {primitive key value maximum} {
     }
 }
 
-proc crescent::require_on_grid {primitive key value} {
+# The step defaults to the grid; a size whose half is drawn needs twice it.
+proc crescent::require_on_grid {primitive key value {step ""}} {
     require_number $primitive $key $value
-    set steps [expr {$value / $tech::grid}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        error "crescent: $primitive parameter $key = $value is off the $tech::grid um grid"
+    if {$step eq ""} {
+        set step $tech::grid
     }
+    set steps [expr {double($value) / $step}]
+    if {abs($steps) > 1e12} {
+        error "crescent: $primitive parameter $key = $value is too large to place on the $step um grid"
+    }
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "crescent: $primitive parameter $key = $value is off the $step um grid"
+    }
+}
+
+# One entry of a table of the tech, such as a device, named by a parameter.
+proc crescent::require_known {primitive key value table what} {
+    set entries [set tech::$table]
+    if {![dict exists $entries $value]} {
+        error "crescent: $primitive parameter $key = '$value' is an unknown $what in the $tech::name tech (known: [dict keys $entries])"
+    }
+    return [dict get $entries $value]
 }
 
 proc crescent::require_flag {primitive key value} {

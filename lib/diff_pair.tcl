@@ -20,27 +20,41 @@ proc crescent::diff_pair_min_strap {} {
 
 proc crescent::diff_pair_check {parameters} {
     set parameters [params diff_pair $parameters]
-    set device [tech::device [dict get $parameters device]]
+    set device [require_known diff_pair device [dict get $parameters device] devices device]
 
-    foreach key {w l strap} {
-        require_on_grid diff_pair $key [dict get $parameters $key]
+    # sizes, with the strap bound of mos rows
+    foreach {key minimum maximum} [list \
+        w     [dict get $device wmin]   [dict get $device wmax] \
+        l     [dict get $device lmin]   [dict get $device lmax] \
+        strap [diff_pair_min_strap]     [dict get [mos_maxima] strap]] {
+        set value [dict get $parameters $key]
+        require_at_least diff_pair $key $value $minimum
+        require_at_most  diff_pair $key $value $maximum
+        require_on_grid  diff_pair $key $value
     }
-    require_at_least diff_pair w [dict get $parameters w] [dict get $device wmin]
-    require_at_least diff_pair l [dict get $parameters l] [dict get $device lmin]
+
     require_integer  diff_pair nf [dict get $parameters nf]
     require_at_least diff_pair nf [dict get $parameters nf] 2
     if {[dict get $parameters nf] % 2} {
         error "crescent: diff_pair parameter nf = [dict get $parameters nf] must be even, because each device takes two fingers of every ABBA group"
     }
-    require_at_least diff_pair strap [dict get $parameters strap] [diff_pair_min_strap]
-
-    # Every finger must lie within the latch-up distance of the end taps.
-    set distance [mos_tap_distance [diff_pair_geometry $parameters]]
-    set limit [tech::rule latchup_reach]
-    if {$distance > $limit} {
-        error "crescent: diff_pair row of 2 x [dict get $parameters nf] fingers is too long for its end taps (centre [format %.3f $distance] um from a tap contact, limit $limit um)"
-    }
+    mos_require_reach diff_pair nf [dict get $parameters nf] [diff_pair_max_fingers $parameters] \
+        l [dict get $parameters l]
     return $parameters
+}
+
+# The most fingers a device (an even count) whose row of 2 nf fingers keeps
+# its centre within the latch-up reach of the end taps.
+proc crescent::diff_pair_max_fingers {parameters} {
+    set limit [tech::rule latchup_reach]
+    set count 0
+    while 1 {
+        dict set parameters nf [expr {$count + 2}]
+        if {[mos_tap_distance [diff_pair_geometry $parameters]] > $limit} {
+            return $count
+        }
+        incr count 2
+    }
 }
 
 proc crescent::diff_pair_name {parameters} {

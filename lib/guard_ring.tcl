@@ -45,6 +45,15 @@ proc crescent::guard_ring_min_clearance {width} {
         [tech::rule polyc_diff_space], [tech::rule li_space], $m1)}]]
 }
 
+# Design bounds, far past the minima of 0.17 and 0.31 um. A wider ring or
+# clearance only costs area.
+proc crescent::guard_ring_maxima {} {
+    return [dict create \
+        width      10.0 \
+        clearance  50.0 \
+    ]
+}
+
 proc crescent::guard_ring_check {parameters} {
     set parameters [params guard_ring $parameters]
 
@@ -61,13 +70,15 @@ proc crescent::guard_ring_check {parameters} {
             error "crescent: guard_ring parameter $key = '$value' is not a net name (a letter or _, then letters, digits or _)"
         }
     }
-    foreach key {width clearance} {
-        require_on_grid guard_ring $key [dict get $parameters $key]
-    }
+    set maxima [guard_ring_maxima]
     set width [dict get $parameters width]
     require_at_least guard_ring width $width [guard_ring_min_width]
-    require_at_least guard_ring clearance [dict get $parameters clearance] \
-        [guard_ring_min_clearance $width]
+    require_at_most  guard_ring width $width [dict get $maxima width]
+    require_on_grid  guard_ring width $width
+    set clearance [dict get $parameters clearance]
+    require_at_least guard_ring clearance $clearance [guard_ring_min_clearance $width]
+    require_at_most  guard_ring clearance $clearance [dict get $maxima clearance]
+    require_on_grid  guard_ring clearance $clearance
     require_flag guard_ring nwell [dict get $parameters nwell]
     if {[dict get $parameters nwell] && [dict get $parameters nwell_net] eq [dict get $parameters net]} {
         error "crescent: guard_ring parameter nwell_net = '[dict get $parameters nwell_net]' is the ring net; the n-well ring needs a net of its own"

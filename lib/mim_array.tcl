@@ -20,26 +20,41 @@ proc crescent::mim_array_defaults {} {
     ]
 }
 
+# Design bounds. A 20 by 20 array of 30 um units is about 0.63 mm square
+# and 0.73 nF, and a 10 um bus is ten times the default.
+proc crescent::mim_array_maxima {} {
+    return [dict create \
+        rows     20   \
+        columns  20   \
+        bus      10.0 \
+        cover    100  \
+    ]
+}
+
 proc crescent::mim_array_check {parameters} {
     set parameters [params mim_array $parameters]
-    set device [tech::capacitor [dict get $parameters device]]
+    set device [require_known mim_array device [dict get $parameters device] capacitors capacitor]
+    set maxima [mim_array_maxima]
 
-    foreach key {w l bus} {
-        require_on_grid mim_array $key [dict get $parameters $key]
-    }
-    foreach key {w l} {
-        require_at_least mim_array $key [dict get $parameters $key] [dict get $device min]
-        require_at_most  mim_array $key [dict get $parameters $key] [dict get $device max]
-    }
-    foreach key {rows columns} {
-        require_integer  mim_array $key [dict get $parameters $key]
-        require_at_least mim_array $key [dict get $parameters $key] 1
-    }
-    require_integer  mim_array cover [dict get $parameters cover]
-    require_at_least mim_array cover [dict get $parameters cover] 1
-    require_at_most  mim_array cover [dict get $parameters cover] 100
+    # sizes
     set bus_min [expr {max([tech::rule m3_width], [tech::rule m4_width])}]
-    require_at_least mim_array bus [dict get $parameters bus] $bus_min
+    foreach {key minimum maximum} [list \
+        w   [dict get $device min] [dict get $device max] \
+        l   [dict get $device min] [dict get $device max] \
+        bus $bus_min               [dict get $maxima bus]] {
+        set value [dict get $parameters $key]
+        require_at_least mim_array $key $value $minimum
+        require_at_most  mim_array $key $value $maximum
+        require_on_grid  mim_array $key $value
+    }
+
+    # counts and cover in percent
+    foreach key {rows columns cover} {
+        set value [dict get $parameters $key]
+        require_integer  mim_array $key $value
+        require_at_least mim_array $key $value 1
+        require_at_most  mim_array $key $value [dict get $maxima $key]
+    }
     return $parameters
 }
 

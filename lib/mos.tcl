@@ -14,33 +14,80 @@ proc crescent::mos_defaults {} {
     ]
 }
 
+# Design bound beyond the kit's bins. A 10 um strap is twenty times the
+# default and already far wider than the via1 columns of a stripe.
+proc crescent::mos_maxima {} {
+    return [dict create \
+        strap  10.0 \
+    ]
+}
+
 proc crescent::mos_check {parameters} {
     set parameters [params mos $parameters]
-    set device [tech::device [dict get $parameters device]]
+    set device [require_known mos device [dict get $parameters device] devices device]
+    set maxima [mos_maxima]
 
-    foreach key {w l strap} {
-        require_on_grid mos $key [dict get $parameters $key]
+    # sizes
+    foreach {key minimum maximum} [list \
+        w     [dict get $device wmin]   [dict get $device wmax] \
+        l     [dict get $device lmin]   [dict get $device lmax] \
+        strap [tech::rule m2_width]     [dict get $maxima strap]] {
+        set value [dict get $parameters $key]
+        require_at_least mos $key $value $minimum
+        require_at_most  mos $key $value $maximum
+        require_on_grid  mos $key $value
     }
-    require_at_least mos w [dict get $parameters w] [dict get $device wmin]
-    require_at_least mos l [dict get $parameters l] [dict get $device lmin]
+
+    # options
     require_integer  mos nf [dict get $parameters nf]
     require_at_least mos nf [dict get $parameters nf] 1
     require_flag     mos dummies [dict get $parameters dummies]
     require_flag     mos tap [dict get $parameters tap]
-    require_at_least mos strap [dict get $parameters strap] [tech::rule m2_width]
     if {[dict get $parameters dummies] && ![dict get $parameters tap]} {
         error "crescent: mos dummies are tied off through the end taps, so dummies = 1 needs tap = 1"
     }
 
-    # Every finger must lie within the latch-up distance of the end taps.
-    if {[dict get $parameters tap]} {
-        set distance [mos_tap_distance [mos_geometry $parameters]]
-        set limit [tech::rule latchup_reach]
-        if {$distance > $limit} {
-            error "crescent: mos row of [dict get $parameters nf] fingers is too long for its end taps (centre [format %.3f $distance] um from a tap contact, limit $limit um)"
-        }
-    }
+    # A row without taps of its own is still tapped from its ends where it
+    # is placed, so the latch-up reach limits it all the same.
+    mos_require_reach mos nf [dict get $parameters nf] [mos_max_fingers $parameters] \
+        l [dict get $parameters l] "dummies = [dict get $parameters dummies]"
     return $parameters
+}
+
+# The most fingers whose row centre lies within the latch-up reach of taps
+# at the row ends, whether the row draws them or not.
+proc crescent::mos_max_fingers {parameters} {
+    set limit [tech::rule latchup_reach]
+    set count 0
+    while 1 {
+        dict set parameters nf [expr {$count + 1}]
+        if {[mos_tap_distance [mos_geometry $parameters]] > $limit} {
+            return $count
+        }
+        incr count
+    }
+}
+
+# Refuses a finger count over the reach, or a length that leaves no finger
+# within it. Shared with the primitives built on mos rows; the note names
+# what else sets the reach.
+proc crescent::mos_require_reach {primitive key value most length_key length {note ""}} {
+    set limit [tech::rule latchup_reach]
+    set reach "the $limit um latch-up reach of taps at the row ends"
+    if {$most < 1} {
+        set text "crescent: $primitive parameter $length_key = $length leaves no finger within $reach"
+        if {$note ne ""} {
+            append text " ($note)"
+        }
+        error $text
+    }
+    if {$value > $most} {
+        set text "crescent: $primitive parameter $key = $value is over its maximum $most, the most fingers within $reach (at $length_key = $length"
+        if {$note ne ""} {
+            append text ", $note"
+        }
+        error "$text)"
+    }
 }
 
 proc crescent::mos_name {parameters} {

@@ -10,13 +10,18 @@ proc crescent::pnp_array_defaults {} {
     ]
 }
 
+# Design bound. Wells 20 um apart make the array 94 um wide, five times the
+# default, and a wider spacing only spreads the centroid.
+proc crescent::pnp_array_maxima {} {
+    return [dict create \
+        spacing  20.0 \
+    ]
+}
+
 proc crescent::pnp_array_check {parameters} {
     set parameters [params pnp_array $parameters]
     set name [dict get $parameters device]
-    if {![dict exists $tech::bipolars $name]} {
-        error "crescent: pnp_array parameter device = '$name' is not a kit bipolar (known: [dict keys $tech::bipolars])"
-    }
-    set device [tech::bipolar $name]
+    set device [require_known pnp_array device $name bipolars bipolar]
 
     set unit [dict get $parameters unit]
     require_number pnp_array unit $unit
@@ -25,8 +30,9 @@ proc crescent::pnp_array_check {parameters} {
     }
 
     set spacing [dict get $parameters spacing]
-    require_on_grid  pnp_array spacing $spacing
     require_at_least pnp_array spacing $spacing [tech::rule nwell_space]
+    require_at_most  pnp_array spacing $spacing [dict get [pnp_array_maxima] spacing]
+    require_on_grid  pnp_array spacing $spacing
     return $parameters
 }
 

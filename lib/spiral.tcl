@@ -19,25 +19,48 @@ proc crescent::spiral_defaults {} {
     ]
 }
 
+# Design bounds. Magic's polygon command takes at most 200 words, and the
+# outline of t turns needs 32 t + 10 of them, so 6 turns cannot be drawn.
+# The LNA's spirals stay under 300 um.
+proc crescent::spiral_maxima {} {
+    return [dict create \
+        turns     5     \
+        diameter  500.0 \
+        width     30.0  \
+        spacing   20.0  \
+        lead      100.0 \
+    ]
+}
+
 proc crescent::spiral_check {parameters} {
     set parameters [params spiral $parameters]
+    set maxima [spiral_maxima]
 
-    require_integer  spiral turns [dict get $parameters turns]
-    require_at_least spiral turns [dict get $parameters turns] 1
+    set turns [dict get $parameters turns]
+    require_integer  spiral turns $turns
+    require_at_least spiral turns $turns 1
+    require_at_most  spiral turns $turns [dict get $maxima turns]
+
+    # Half of every size is drawn, so sizes lie on twice the grid.
     foreach key {diameter width spacing lead} {
-        require_number spiral $key [dict get $parameters $key]
-        require_on_grid spiral $key [expr {[dict get $parameters $key] / 2.0}]
+        set value [dict get $parameters $key]
+        require_at_most spiral $key $value [dict get $maxima $key]
+        require_on_grid spiral $key $value [expr {2 * $tech::grid}]
     }
-    require_at_least spiral width [dict get $parameters width] [tech::rule m5_width]
-    require_at_least spiral spacing [dict get $parameters spacing] [tech::rule m5_space]
-    require_at_least spiral lead [dict get $parameters lead] [dict get $parameters width]
+    set width   [dict get $parameters width]
+    set spacing [dict get $parameters spacing]
+    require_at_least spiral width $width [tech::rule m5_width]
+    require_at_least spiral spacing $spacing [tech::rule m5_space]
+    require_at_least spiral lead [dict get $parameters lead] $width
+    set winding [expr {2 * $turns * $width + 2 * ($turns - 1) * $spacing}]
+    require_at_least spiral diameter [dict get $parameters diameter] $winding
 
     # The innermost segment must hold the via pad and a stretch of winding.
     set geometry [spiral_geometry $parameters]
     set inner [dict get $geometry inner_run]
-    set needed [expr {2 * [dict get $parameters width]}]
+    set needed [expr {2 * $width}]
     if {$inner < $needed - 1e-9} {
-        error "crescent: spiral inner diameter [format %.2f [dict get $geometry inner_diameter]] um closes: the last segment is [format %.2f $inner] um, under the $needed um that its via pad needs (fewer turns or a larger diameter)"
+        error "crescent: spiral parameter diameter = [dict get $parameters diameter] closes the winding at $turns turns: the last segment is [format %.3f $inner] um, under the [format %.3f $needed] um that its via pad needs (fewer turns or a larger diameter)"
     }
     return $parameters
 }

@@ -138,23 +138,25 @@ namespace eval crescent::tech {
     # -------------------------------------------------------------------------
     # Transistors
     # -------------------------------------------------------------------------
-    # wmin and lmin are the smallest sizes that the kit's models bin.
+    # wmin and lmin are the lower edges of the smallest bins of the kit's
+    # models, wmax and lmax the upper edges of the largest, all as a finger's
+    # w and l (combined/continuous/models_fet.spice under libs.tech).
     variable devices [dict create \
         nfet_01v8 [dict create \
             model    sky130_fd_pr__nfet_01v8 \
             polarity n  gate nfet     diff ndiff  diffc ndiffc \
             tap ptap    tapc ptapc    well {}     short n \
-            wmin 0.42   lmin 0.15]    \
+            wmin 0.42   lmin 0.15     wmax 1010.0 lmax 20.2] \
         pfet_01v8 [dict create \
             model    sky130_fd_pr__pfet_01v8 \
             polarity p  gate pfet     diff pdiff  diffc pdiffc \
             tap ntap    tapc ntapc    well nwell  short p \
-            wmin 0.42   lmin 0.15]    \
+            wmin 0.42   lmin 0.15     wmax 1010.0 lmax 20.2] \
         pfet_01v8_lvt [dict create \
             model    sky130_fd_pr__pfet_01v8_lvt \
             polarity p  gate pfetlvt  diff pdiff  diffc pdiffc \
             tap ntap    tapc ntapc    well nwell  short plvt \
-            wmin 0.42   lmin 0.35]    \
+            wmin 0.42   lmin 0.35     wmax 1010.0 lmax 20.2] \
     ]
 
     # -------------------------------------------------------------------------

@@ -19,17 +19,29 @@ proc crescent::xres_serpentine_defaults {} {
     ]
 }
 
+# Design bounds. 50 segments of 100 um at the narrowest width come to about
+# 37 Mohm, far beyond any bias resistor of the blocks.
+proc crescent::xres_serpentine_maxima {} {
+    return [dict create \
+        length    100.0 \
+        segments  50    \
+    ]
+}
+
 proc crescent::xres_serpentine_check {parameters} {
     set parameters [params xres_serpentine $parameters]
-    set device [tech::resistor [dict get $parameters device]]
+    set device [require_known xres_serpentine device [dict get $parameters device] resistors resistor]
+    set maxima [xres_serpentine_maxima]
 
     dict set parameters width [xres_kit_width $device [dict get $parameters width]]
     set length [dict get $parameters length]
-    require_on_grid  xres_serpentine length $length
     require_at_least xres_serpentine length $length [xres_min_length $device]
+    require_at_most  xres_serpentine length $length [dict get $maxima length]
+    require_on_grid  xres_serpentine length $length
     set segments [dict get $parameters segments]
     require_integer  xres_serpentine segments $segments
     require_at_least xres_serpentine segments $segments 1
+    require_at_most  xres_serpentine segments $segments [dict get $maxima segments]
     return $parameters
 }
 

@@ -98,7 +98,7 @@ test cascode-mirror-latchup-1 {33 unit fingers pass} {
 
 test cascode-mirror-latchup-2 {34 unit fingers fail in the mirror unit} -body {
     check {nf 34 l 0.15 lc 0.15}
-} -returnCodes error -match glob -result {*cascode_mirror mirror unit (mos row of 34 fingers is too long*}
+} -returnCodes error -match glob -result {*cascode_mirror parameter nf = 34 is over its maximum 33*}
 
 # -----------------------------------------------------------------------------
 # Malformed parameters
@@ -118,7 +118,7 @@ test cascode-mirror-number-3 {an empty finger width fails} -body {
 
 test cascode-mirror-device-1 {a device the kit does not have fails} -body {
     check {device nokit_fet}
-} -returnCodes error -match glob -result {*unknown device 'nokit_fet'*}
+} -returnCodes error -match glob -result {*device = 'nokit_fet' is an unknown device*}
 
 test cascode-mirror-device-2 {a kit device the mirror does not draw fails} -body {
     check {device pfet_01v8_lvt l 0.35 lc 0.35}

@@ -113,7 +113,7 @@ test diff_pair-latchup-1 {16 fingers per device keep the centre within reach} {
 
 test diff_pair-latchup-2 {18 fingers per device put the centre out of reach} -body {
     check {nf 18}
-} -returnCodes error -match glob -result {*2 x 18 fingers is too long for its end taps (centre 15.405 um from a tap contact*}
+} -returnCodes error -match glob -result {*nf = 18 is over its maximum 16, the most fingers within the 14.9 um latch-up reach*}
 
 # -----------------------------------------------------------------------------
 # Malformed parameters
@@ -129,7 +129,7 @@ test diff_pair-bad-2 {a non-numeric finger count fails} -body {
 
 test diff_pair-bad-3 {an unknown device fails} -body {
     check {device nokit_fet}
-} -returnCodes error -match glob -result {*unknown device 'nokit_fet'*}
+} -returnCodes error -match glob -result {*device = 'nokit_fet' is an unknown device*}
 
 test diff_pair-bad-4 {an unknown parameter fails} -body {
     check {fingers 4}

@@ -111,7 +111,7 @@ test mim-bad-3 {an unknown parameter fails} -body {
 
 test mim-bad-4 {an unknown capacitor device fails} -body {
     check {device nokit_cap}
-} -returnCodes error -match glob -result {*unknown capacitor 'nokit_cap'*}
+} -returnCodes error -match glob -result {*device = 'nokit_cap' is an unknown capacitor*}
 
 test mim-bad-5 {a width off the 5 nm grid fails} -body {
     check {w 10.001}

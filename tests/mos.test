@@ -69,9 +69,9 @@ test mos-latchup-1 {33 fingers keep the row centre within reach of a tap} {
 
 test mos-latchup-2 {34 fingers put the row centre out of reach} -body {
     check {nf 34}
-} -returnCodes error -match glob -result {*too long for its end taps (centre 14.965 um from a tap contact*}
+} -returnCodes error -match glob -result {*nf = 34 is over its maximum 33, the most fingers within the 14.9 um latch-up reach*}
 
-test mos-latchup-3 {without taps the row length is not limited here} {
+test mos-latchup-3 {without dummies or taps 34 fingers are within reach} {
     check {nf 34 dummies 0 tap 0}
 } nfet_01v8
 
@@ -85,7 +85,7 @@ test mos-bad-1 {a non-numeric width fails} -body {
 
 test mos-bad-2 {an unknown device fails} -body {
     check {device nokit_fet}
-} -returnCodes error -match glob -result {*unknown device 'nokit_fet'*}
+} -returnCodes error -match glob -result {*device = 'nokit_fet' is an unknown device*}
 
 test mos-bad-3 {an unknown parameter fails} -body {
     check {fingers 4}

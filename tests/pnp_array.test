@@ -71,7 +71,7 @@ test pnp-spacing-4 {well spacing that is not a number fails} -body {
 
 test pnp-device-1 {an unknown device fails} -body {
     check {device nokit_pnp}
-} -returnCodes error -match glob -result {*device = 'nokit_pnp' is not a kit bipolar*}
+} -returnCodes error -match glob -result {*device = 'nokit_pnp' is an unknown bipolar*}
 
 test pnp-device-2 {an unknown parameter fails} -body {
     check {emitters 9}

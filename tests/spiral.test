@@ -56,11 +56,11 @@ test spiral-inner-1 {inner diameter at the limit passes} {
 
 test spiral-inner-2 {inner diameter just past the limit fails} -body {
     check {turns 3 diameter 111.44 width 10 spacing 2}
-} -returnCodes error -match glob -result {*spiral inner diameter * closes*}
+} -returnCodes error -match glob -result {*spiral parameter diameter = 111.44 closes*}
 
 test spiral-inner-3 {turns that overrun the diameter fail} -body {
     check {turns 5 diameter 100 width 10 spacing 2}
-} -returnCodes error -match glob -result {*closes*}
+} -returnCodes error -match glob -result {*diameter = 100 is under its minimum 116*}
 
 test spiral-lead-1 {a lead shorter than the width fails} -body {
     check {width 10 lead 8}
@@ -76,7 +76,7 @@ test spiral-bad-1 {a non-numeric diameter fails} -body {
 
 test spiral-bad-2 {a width whose half is off the 5 nm grid fails} -body {
     check {width 10.005}
-} -returnCodes error -match glob -result {*off the 0.005 um grid*}
+} -returnCodes error -match glob -result {*width = 10.005 is off the 0.01 um grid*}
 
 test spiral-bad-3 {an unknown parameter fails} -body {
     check {radius 100}

@@ -104,7 +104,7 @@ test xres-bad-4 {a non-numeric segment count fails} -body {
 
 test xres-bad-5 {an unknown resistor device fails} -body {
     check {device nokit_res}
-} -returnCodes error -match glob -result {*unknown resistor 'nokit_res'*}
+} -returnCodes error -match glob -result {*device = 'nokit_res' is an unknown resistor*}
 
 test xres-bad-6 {an unknown parameter fails} -body {
     check {fingers 4}
