@@ -47,7 +47,7 @@ set crescent::outdir build/mag
 set cell [crescent::mos_draw {device nfet_01v8 w 5 nf 8 l 0.15}]
 ```
 
-Each primitive has `crescent::NAME_defaults`, `crescent::NAME_check` (rejects an illegal parameter with an error that names it) and `crescent::NAME_draw`. Every layer name and rule value comes from `lib/tech_sky130.tcl`, the only kit-specific file.
+Each primitive has `crescent::NAME_defaults`, `crescent::NAME_maxima` (the upper bound of every size and count, each with its reason), `crescent::NAME_check` (rejects an illegal parameter with an error that names the key and the value given) and `crescent::NAME_draw`. Sizes are plain finite decimals and counts plain decimal digits, so NaN, Inf, hex, octal and padded values are refused. Every layer name and rule value comes from `lib/tech_sky130.tcl`, the only kit-specific file.
 
 ## 4. Set-up and commands
 
