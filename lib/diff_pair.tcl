@@ -28,9 +28,9 @@ proc crescent::diff_pair_check {parameters} {
     require_at_least diff_pair w [dict get $parameters w] [dict get $device wmin]
     require_at_least diff_pair l [dict get $parameters l] [dict get $device lmin]
     require_integer  diff_pair nf [dict get $parameters nf]
-    require_at_least diff_pair nf [dict get $parameters nf] 2
-    if {[dict get $parameters nf] % 2} {
-        error "crescent: diff_pair parameter nf = [dict get $parameters nf] must be even, because each device takes two fingers of every ABBA group"
+    require_at_least diff_pair nf [dict get $parameters nf] 4
+    if {[dict get $parameters nf] % 4} {
+        error "crescent: diff_pair parameter nf = [dict get $parameters nf] must be a multiple of 4, because each device takes two finger pairs of every ABBA group"
     }
     require_at_least diff_pair strap [dict get $parameters strap] [diff_pair_min_strap]
 
@@ -58,23 +58,28 @@ proc crescent::diff_pair_name {parameters} {
 # -----------------------------------------------------------------------------
 # Finger assignment
 # -----------------------------------------------------------------------------
-# The row holds 2 nf fingers between 2 nf + 1 stripes, running D_A, S, D_B,
-# S, D_A, ... Finger j lies between stripes j and j + 1 and belongs to A
-# when j mod 4 is 0 or 3, so each drain stripe serves one device and both
-# row ends are D_A.
+# The row holds 2 nf fingers between 2 nf + 1 stripes. Finger j lies between
+# stripes j and j + 1, and fingers 2p and 2p + 1 form pair p, which shares
+# the drain stripe between them. Pairs run A B B A, so stripes run S, D_A, S,
+# D_B, S, D_B, S, D_A, S, ... Every drain stripe is an inner one and both row
+# ends are S, so both devices have nf / 2 drain stripes of one shape.
+
+proc crescent::diff_pair_owner {pair} {
+    return [expr {$pair % 4 in {0 3} ? "A" : "B"}]
+}
 
 proc crescent::diff_pair_pattern {nf} {
     set stripes {}
     for {set k 0} {$k <= 2 * $nf} {incr k} {
-        switch [expr {$k % 4}] {
-            0       { lappend stripes DA }
-            2       { lappend stripes DB }
-            default { lappend stripes S }
+        if {$k % 2} {
+            lappend stripes D[diff_pair_owner [expr {$k / 2}]]
+        } else {
+            lappend stripes S
         }
     }
     set fingers {}
     for {set j 0} {$j < 2 * $nf} {incr j} {
-        lappend fingers [expr {$j % 4 in {0 3} ? "A" : "B"}]
+        lappend fingers [diff_pair_owner [expr {$j / 2}]]
     }
     return [dict create stripes $stripes fingers $fingers]
 }
@@ -94,9 +99,8 @@ proc crescent::diff_pair_row {parameters} {
 }
 
 # The mos geometry of the whole row with the two end stripes cut down to one
-# contact column each. An end D_A stripe serves one finger and an inner drain
-# stripe two, so every device then has nf drain contact columns and nearly
-# the same drain diffusion area.
+# contact column each. An end S stripe serves one finger and an inner stripe
+# two, so every contact column serves one finger.
 proc crescent::diff_pair_geometry {parameters} {
     set geometry [mos_geometry [diff_pair_row $parameters]]
     set licon    [tech::rule licon]
@@ -153,6 +157,8 @@ proc crescent::diff_pair_draw {overrides} {
     set via2_low    [expr {max($source_low + $m3_enc, $m2_enc)}]
     set via2_high   [expr {min($source_high - $m3_enc, $w - $m2_enc)}]
     set lands {}
+    set source_left  {}
+    set source_right {}
     foreach x $stripes width [dict get $geometry widths] role [dict get $pattern stripes] {
         lassign [mos_stripe $device $geometry $w $x $width] x1 x2
         lappend lands $x1 $x2
@@ -164,9 +170,16 @@ proc crescent::diff_pair_draw {overrides} {
                 rect m2 $x1 [expr {-$bus_end}] $x2 $w
             }
             S {
+                # The m2 of a one-column end stripe is widened to hold the via2.
                 set mid [expr {$x + $width / 2.0}]
+                set x1 [expr {min($x1, $mid - $via2 / 2)}]
+                set x2 [expr {max($x2, $mid + $via2 / 2)}]
                 rect m2 $x1 0 $x2 $w
                 rect via2 [expr {$mid - $via2 / 2}] $via2_low [expr {$mid + $via2 / 2}] $via2_high
+                if {$source_left eq ""} {
+                    set source_left [expr {min($x1, $mid - $via2 / 2 - $m3_enc)}]
+                }
+                set source_right [expr {max($x2, $mid + $via2 / 2 + $m3_enc)}]
             }
         }
     }
@@ -190,7 +203,7 @@ proc crescent::diff_pair_draw {overrides} {
     rect m2 {*}$drain_b
 
     # common source strap over the S stripes
-    set source [list [lindex $lands 2] $source_low [lindex $lands end-2] $source_high]
+    set source [list $source_left $source_low $source_right $source_high]
     rect m3 {*}$source
 
     # dummies, taps and well

@@ -50,17 +50,25 @@ proc shared_drains {pattern} {
 # Sizes at and just past the kit limits
 # -----------------------------------------------------------------------------
 
-test diff_pair-nf-1 {two fingers per device pass} {
-    check {nf 2}
+test diff_pair-nf-1 {four fingers per device pass} {
+    check {nf 4}
 } nfet_01v8
 
 test diff_pair-nf-2 {zero fingers fail} -body {
     check {nf 0}
-} -returnCodes error -match glob -result {*nf = 0 is under its minimum 2*}
+} -returnCodes error -match glob -result {*nf = 0 is under its minimum 4*}
 
-test diff_pair-nf-3 {an odd finger count fails} -body {
-    check {nf 3}
-} -returnCodes error -match glob -result {*nf = 3 must be even*}
+test diff_pair-nf-3 {six fingers per device fail} -body {
+    check {nf 6}
+} -returnCodes error -match glob -result {*nf = 6 must be a multiple of 4*}
+
+test diff_pair-nf-5 {two fingers per device fail} -body {
+    check {nf 2}
+} -returnCodes error -match glob -result {*nf = 2 is under its minimum 4*}
+
+test diff_pair-nf-6 {eight fingers per device pass} {
+    check {nf 8}
+} nfet_01v8
 
 test diff_pair-nf-4 {a fractional finger count fails} -body {
     check {nf 2.5}
@@ -102,18 +110,28 @@ test diff_pair-strap-2 {source strap just under its minimum fails} -body {
 # -----------------------------------------------------------------------------
 # Latch-up reach of the end taps
 # -----------------------------------------------------------------------------
-# At L = 0.15 um the finger pitch is 0.78 um and the two one-column end
-# stripes save 0.68 um, so the diffusion is 1.56 nf - 0.05 um long. The tap
-# contact lies 1.39 um out from it, which puts the row centre 0.78 nf + 1.365
-# um from a tap contact: 13.845 um at nf = 16 and 15.405 um at nf = 18.
+# The finger pitch is L + 0.63 um and the two one-column end stripes save
+# 0.68 um, so the diffusion is 2 nf (L + 0.63) - 0.05 um long. The tap
+# contact lies L + 1.24 um out from it, which puts the row centre
+# nf (L + 0.63) + L + 1.215 um from a tap contact. At nf = 16 that is 13.845
+# um at L = 0.15 um, 14.865 um at L = 0.21 um and 14.950 um at L = 0.215 um,
+# and at nf = 20 and L = 0.15 um it is 16.965 um.
 
 test diff_pair-latchup-1 {16 fingers per device keep the centre within reach} {
     check {nf 16}
 } nfet_01v8
 
-test diff_pair-latchup-2 {18 fingers per device put the centre out of reach} -body {
-    check {nf 18}
-} -returnCodes error -match glob -result {*2 x 18 fingers is too long for its end taps (centre 15.405 um from a tap contact*}
+test diff_pair-latchup-2 {20 fingers per device put the centre out of reach} -body {
+    check {nf 20}
+} -returnCodes error -match glob -result {*2 x 20 fingers is too long for its end taps (centre 16.965 um from a tap contact*}
+
+test diff_pair-latchup-3 {16 fingers at L = 0.21 um keep the centre within reach} {
+    check {nf 16 l 0.21}
+} nfet_01v8
+
+test diff_pair-latchup-4 {16 fingers at L = 0.215 um put the centre out of reach} -body {
+    check {nf 16 l 0.215}
+} -returnCodes error -match glob -result {*2 x 16 fingers is too long for its end taps (centre 14.950 um from a tap contact*}
 
 # -----------------------------------------------------------------------------
 # Malformed parameters
@@ -148,23 +166,24 @@ test diff_pair-name-1 {cell name from the parameters} {
 } crescent_pair_plvt_w4_nf4_l0p5
 
 test diff_pair-name-2 {a strap other than the default is tagged} {
-    crescent::diff_pair_name [crescent::diff_pair_check {w 2 l 0.15 nf 2 strap 1}]
-} crescent_pair_n_w2_nf2_l0p15_s1
+    crescent::diff_pair_name [crescent::diff_pair_check {w 2 l 0.15 nf 4 strap 1}]
+} crescent_pair_n_w2_nf4_l0p15_s1
 
 # -----------------------------------------------------------------------------
 # Stripe and finger assignment
 # -----------------------------------------------------------------------------
 
-test diff_pair-pattern-1 {two fingers per device: one ABBA group} {
-    dict get [crescent::diff_pair_pattern 2] stripes
-} {DA S DB S DA}
-
-test diff_pair-pattern-2 {four fingers per device: ABBA twice} {
+test diff_pair-pattern-1 {four fingers per device: one ABBA group of pairs} {
     set pattern [crescent::diff_pair_pattern 4]
     list [dict get $pattern stripes] [dict get $pattern fingers]
-} {{DA S DB S DA S DB S DA} {A B B A A B B A}}
+} {{S DA S DB S DB S DA S} {A A B B B B A A}}
 
-foreach nf {2 4} {
+test diff_pair-pattern-2 {eight fingers per device: two ABBA groups of pairs} {
+    set pattern [crescent::diff_pair_pattern 8]
+    list [dict get $pattern stripes] [dict get $pattern fingers]
+} {{S DA S DB S DB S DA S DA S DB S DB S DA S} {A A B B B B A A A A B B B B A A}}
+
+foreach nf {4 8 12} {
     test diff_pair-pattern-centroid-$nf "A and B share their centroid at nf = $nf" {
         set fingers [dict get [crescent::diff_pair_pattern $nf] fingers]
         list [llength [lsearch -all $fingers A]] [llength [lsearch -all $fingers B]] \
@@ -174,6 +193,13 @@ foreach nf {2 4} {
     test diff_pair-pattern-drains-$nf "no drain stripe is shared at nf = $nf" {
         shared_drains [crescent::diff_pair_pattern $nf]
     } {}
+
+    # Both drains must have the same stripes, so none may be an end stripe.
+    test diff_pair-pattern-ends-$nf "equal inner drain stripes and S ends at nf = $nf" {
+        set stripes [dict get [crescent::diff_pair_pattern $nf] stripes]
+        list [llength [lsearch -all $stripes DA]] [llength [lsearch -all $stripes DB]] \
+            [lindex $stripes 0] [lindex $stripes end]
+    } [list [expr {$nf / 2}] [expr {$nf / 2}] S S]
 }
 
 test diff_pair-pattern-3 {the shared-drain count finds a pattern with A and B on one drain} {
@@ -183,17 +209,17 @@ test diff_pair-pattern-3 {the shared-drain count finds a pattern with A and B on
 # -----------------------------------------------------------------------------
 # Row geometry
 # -----------------------------------------------------------------------------
-# The end D_A stripes hold one contact column and the inner stripes two, so
+# The end S stripes hold one contact column and the inner stripes two, so
 # both devices have nf drain contact columns.
 
-test diff_pair-geometry-1 {stripe widths and positions at nf = 2, L = 0.15 um} {
-    set geometry [crescent::diff_pair_geometry [crescent::diff_pair_check {l 0.15 nf 2}]]
+test diff_pair-geometry-1 {stripe widths and positions at nf = 4, L = 0.15 um} {
+    set geometry [crescent::diff_pair_geometry [crescent::diff_pair_check {l 0.15 nf 4}]]
     list [lmap x [dict get $geometry widths] {format %.2f $x}] \
         [lmap x [dict get $geometry stripes] {format %.2f $x}] \
         [format %.2f [dict get $geometry diff_right]]
-} {{0.17 0.51 0.51 0.51 0.17} {0.06 0.50 1.28 2.06 2.84} 3.07}
+} {{0.17 0.51 0.51 0.51 0.51 0.51 0.51 0.51 0.17} {0.06 0.50 1.28 2.06 2.84 3.62 4.40 5.18 5.96} 6.19}
 
-foreach nf {2 4 6} {
+foreach nf {4 8 12} {
     test diff_pair-geometry-columns-$nf "equal drain contact columns at nf = $nf" {
         set parameters [crescent::diff_pair_check [list nf $nf]]
         set geometry [crescent::diff_pair_geometry $parameters]

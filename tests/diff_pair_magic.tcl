@@ -100,7 +100,7 @@ if {[catch {
     set crescent::outdir $scratch
 
     check_case {device pfet_01v8_lvt w 4 l 0.5 nf 4}
-    check_case {device nfet_01v8 w 2 l 0.15 nf 2}
+    check_case {device nfet_01v8 w 2 l 0.15 nf 8}
 } message]} {
     lappend failures $message
     puts "crescent-test: FAIL [string map {\n { }} $message]"
