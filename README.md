@@ -12,13 +12,12 @@ The primitives built so far are listed below. A cell is named from its parameter
 | `guard_ring` | closed p+ tap ring (tap, licon, li1, mcon, met1) around a drawn cell, optionally with an n-well ring outside | none, the ring is a wire |
 | `mim_array` | rows by columns of cap_mim_m3_1 units, bottom plates joined on met3 and top plates on met4 | sky130_fd_pr__cap_mim_m3_1 a unit |
 | `spiral` | octagonal met5 spiral with a met4 underpass through via4, the winding marked as met5 resistor (rm5) except its slope -1 diagonals | sky130_fd_pr__res_generic_m5 pieces in series |
-
-| `diff_pair` | two devices interdigitated ABBA in one row, with end dummies and taps, a common source strap on met3 | two FETs |
+| `diff_pair` | two devices in one row as drain-sharing finger pairs in the order A B B A, with end dummies and taps, a common source strap on met3 | two FETs |
 | `cascode_mirror` | low-voltage cascode mirror 1:N, nfet or pfet, cascode gate on its own terminal | four FETs |
 | `xres_serpentine` | res_xhigh_po segments of one kit width joined at alternate ends by li1 | res_xhigh_po segments in series |
 | `pnp_array` | 3 by 3 common-centroid pnp_05v5 array, one centre unit against eight, shared base and collector | nine pnp_05v5 units |
 
-The spiral has a lumped pi model (`lib/spiral_model.tcl`, described in `doc/spiral_model.md`), and `crescent::spiral_insert` puts each spiral's inductance in series with its extracted resistor in a netlist. The res_xhigh_po model is described in `doc/xres_serpentine.md`. What is still unbuilt stands in `signoff/pending`.
+The spiral has a lumped pi model (`lib/spiral_model.tcl`, described in `doc/spiral_model.md`), and `crescent::spiral_insert` puts each spiral's inductance in series with its extracted resistor in a netlist. The res_xhigh_po model is described in `doc/xres_serpentine.md`, and the diff_pair's layout and drain balance in `doc/diff_pair.md`. What is still unbuilt stands in `signoff/pending`.
 
 ## 2. LNA
 
