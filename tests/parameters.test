@@ -260,9 +260,9 @@ foreach {primitive inside past key} {
     mos             {nf 22 l 0.5}                  {nf 23 l 0.5}                  nf
     mos             {nf 24 l 0.5 dummies 0 tap 0}  {nf 25 l 0.5 dummies 0 tap 0}  nf
     mos             {nf 1 l 8.685}                 {nf 1 l 8.69}                  l
-    diff_pair       {nf 16}                        {nf 18}                        nf
-    diff_pair       {nf 10 l 0.5}                  {nf 12 l 0.5}                  nf
-    diff_pair       {nf 2 l 4.14}                  {nf 2 l 4.145}                 l
+    diff_pair       {nf 16}                        {nf 20}                        nf
+    diff_pair       {nf 8 l 0.5}                   {nf 12 l 0.5}                  nf
+    diff_pair       {nf 4 l 2.23}                  {nf 4 l 2.235}                 l
     cascode_mirror  {nf 33 l 0.15 lc 0.15}         {nf 34 l 0.15 lc 0.15}         nf
     cascode_mirror  {nf 8 l 2 lc 0.15}             {nf 9 l 2 lc 0.15}             nf
     cascode_mirror  {nf 8 l 0.15 lc 2}             {nf 9 l 0.15 lc 2}             nf
