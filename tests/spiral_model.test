@@ -4,10 +4,11 @@
 
 package require tcltest
 namespace import tcltest::*
-lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
-package require crescent
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib] [file join $root models]
+package require crescent_models
 
-set cases [file join [file dirname [file normalize [info script]]] cases]
+set cases [file join $root tests cases]
 
 set small  {turns 2 diameter 160 width 10 spacing 2}
 set medium {turns 3 diameter 250 width 10 spacing 2}
@@ -15,7 +16,7 @@ set large  {turns 4 diameter 230 width 8 spacing 2}
 set review {turns 3 diameter 200 width 10 spacing 2}
 
 proc use_library {name} {
-    set crescent::spiral_model_library [file join $::cases $name]
+    set crescent::kit_model_library [file join $::cases $name]
 }
 
 proc use_techfile {name} {
@@ -23,7 +24,7 @@ proc use_techfile {name} {
 }
 
 proc use_kit {} {
-    set crescent::spiral_model_library ""
+    set crescent::kit_model_library ""
     set crescent::spiral_techfile ""
 }
 

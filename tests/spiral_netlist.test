@@ -4,10 +4,11 @@
 
 package require tcltest
 namespace import tcltest::*
-lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
-package require crescent
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib] [file join $root netlist]
+package require crescent_netlist
 
-set cases [file join [file dirname [file normalize [info script]]] cases]
+set cases [file join $root tests cases]
 
 # scratch folder outside the repository
 close [file tempfile scratch]
@@ -152,7 +153,7 @@ test spiral-netlist-insert-9 {the file form writes what the text form returns} {
 test spiral-netlist-chain-1 {a spiral with no chain between its nets fails} -body {
     crescent::spiral_insert [netlist spiral_netlist_two.spice] \
         [list $gate $source [spiral load vdd d1 5e-9]]
-} -returnCodes error -match glob -result {*spiral load has no res_generic_m5 chain from vdd to d1 in the top level*}
+} -returnCodes error -match glob -result {*spiral load has no sky130_fd_pr__res_generic_m5 chain from vdd to d1 in the top level*}
 
 test spiral-netlist-chain-2 {a spiral missing from the list fails on its devices} -body {
     crescent::spiral_insert [netlist spiral_netlist_two.spice] [list $gate]
@@ -169,7 +170,7 @@ test spiral-netlist-chain-4 {a chain that branches fails} -body {
 
 test spiral-netlist-chain-5 {a chain that ends in a net other than b fails} -body {
     crescent::spiral_insert [netlist spiral_netlist_chain.spice] [list [spiral main A Z 1e-9 $chain_cell]]
-} -returnCodes error -match glob -result {*spiral main has no res_generic_m5 chain from A to Z*ends in net B*}
+} -returnCodes error -match glob -result {*spiral main has no sky130_fd_pr__res_generic_m5 chain from A to Z*ends in net B*}
 
 test spiral-netlist-chain-6 {two spirals claiming the same device fail} -body {
     crescent::spiral_insert [netlist spiral_netlist_chain.spice] \
@@ -198,7 +199,7 @@ test spiral-netlist-chain-10 {two parallel chains between the same nets fail} -b
     set text [string map {"C0 A B" "R9 B A sky130_fd_pr__res_generic_m5 w=6 l=142.5\nC0 A B"} \
         [netlist spiral_netlist_single.spice]]
     crescent::spiral_insert $text [list $single]
-} -returnCodes error -match glob -result {*spiral main has parallel res_generic_m5 chains*}
+} -returnCodes error -match glob -result {*spiral main has parallel sky130_fd_pr__res_generic_m5 chains*}
 
 test spiral-netlist-chain-11 {a named subckt missing from the netlist fails} -body {
     crescent::spiral_insert [netlist spiral_netlist_single.spice] [list [spiral main A B 1e-9 nokit_spiral]]

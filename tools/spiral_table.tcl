@@ -3,8 +3,9 @@
 # =============================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
+lappend auto_path [file join $root lib] [file join $root models]
 package require crescent
+package require crescent_models
 
 set cells {
     {turns 2 diameter 160 width 10 spacing 2}

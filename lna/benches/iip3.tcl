@@ -3,8 +3,8 @@
 # =============================================================================
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require crescent
+lappend auto_path [file join $root lib] [file join $root netlist]
+package require crescent_netlist
 source [file join $root primitives benches common.tcl]
 source [file join $root lna benches common.tcl]
 

@@ -3,8 +3,9 @@
 # =============================================================================
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
+lappend auto_path [file join $root lib] [file join $root models]
 package require crescent
+package require crescent_models
 source [file join $root primitives benches common.tcl]
 
 namespace eval spiralbench {

@@ -3,19 +3,13 @@
 # =============================================================================
 
 namespace eval crescent {
-    # Empty paths select the kit's files under PDK_ROOT.
-    variable spiral_model_library ""
-    variable spiral_techfile      ""
+    # An empty path selects the kit's Magic tech file under PDK_ROOT.
+    variable spiral_techfile ""
 
     # current-sheet coefficients c1 to c4 of the octagon
     variable spiral_sheet {1.07 2.29 0.0 0.19}
 
     variable spiral_frequency 2.44e9
-
-    # ngspice 45 drops the kit's tref = 30 ("unrecognized parameter (tref) -
-    # ignored") and refers tc1 and tc2 to TNOM. The model does the same, so
-    # that it matches every bench that holds the kit device.
-    variable spiral_tnom 27.0
 }
 
 # -----------------------------------------------------------------------------
@@ -45,214 +39,15 @@ proc crescent::spiral_inductance {parameters} {
 }
 
 # -----------------------------------------------------------------------------
-# Kit model library
+# Kit resistor models
 # -----------------------------------------------------------------------------
-
-# One .lib section with its included files. The texts hold the section's
-# .param assignments one to a line with scale suffixes written out, which is
-# the form that mim_parameter_value reads. The raw texts keep everything else.
-proc crescent::spiral_model_section {section} {
-    variable spiral_model_library
-    variable mim_model_library
-    variable mim_model_section
-    if {![regexp {^\w+$} $section]} {
-        error "crescent: '$section' is not a model library section name"
-    }
-
-    # The MiM reader takes its file and section from namespace variables.
-    set saved [list $mim_model_library $mim_model_section]
-    set mim_model_library $spiral_model_library
-    set mim_model_section $section
-    try {
-        set library [mim_model_section_text]
-    } finally {
-        lassign $saved mim_model_library mim_model_section
-    }
-
-    set texts [lmap text [dict get $library texts] {spiral_model_params $text}]
-    return [dict create name $section file [dict get $library file] \
-        texts $texts raw [dict get $library texts]]
-}
-
-# A line that cannot be split is kept whole, so a name that it defines fails
-# to evaluate rather than taking a value from elsewhere. Everything after a
-# ';' is a comment, which in a joined multi-line .param also drops the
-# assignments that follow it.
-proc crescent::spiral_model_params {text} {
-    set lines {}
-    foreach line [regexp -all -inline -line -nocase {^\.param\M.*$} $text] {
-        set body [string range $line 6 end]
-        set comment [string first ";" $body]
-        if {$comment >= 0} {
-            set body [string range $body 0 [expr {$comment - 1}]]
-        }
-        if {[catch {spiral_model_assignments $body} pairs]} {
-            lappend lines ".param [string trim $body]"
-            continue
-        }
-        foreach {name value} $pairs {
-            lappend lines ".param $name = [spiral_model_suffixes $value]"
-        }
-    }
-    return [join $lines \n]
-}
-
-# Splits "a = 1 b = {x + y}" into name value pairs, at '=' signs that are
-# outside brackets and quotes and are not part of a comparison.
-proc crescent::spiral_model_assignments {body} {
-    set marks {}
-    set depth 0
-    set quote ""
-    set length [string length $body]
-    for {set index 0} {$index < $length} {incr index} {
-        set char [string index $body $index]
-        if {$quote ne ""} {
-            if {$char eq $quote} { set quote "" }
-            continue
-        }
-        switch -- $char {
-            ' - \" { set quote $char }
-            ( - \{ { incr depth }
-            ) - \} { incr depth -1 }
-            = {
-                set before [string index $body [expr {$index - 1}]]
-                set after  [string index $body [expr {$index + 1}]]
-                if {$depth == 0 && $after ne "=" && $before ni {= ! < >}} {
-                    lappend marks $index
-                }
-            }
-        }
-    }
-    if {$depth != 0 || $quote ne "" || [llength $marks] == 0} {
-        error "unbalanced or empty assignment list '$body'"
-    }
-
-    set starts {}
-    foreach mark $marks {
-        if {![regexp -indices {([A-Za-z_]\w*)\s*$} [string range $body 0 [expr {$mark - 1}]] -> name]} {
-            error "no name before '=' in '$body'"
-        }
-        lappend starts [lindex $name 0]
-    }
-    if {[string trim [string range $body 0 [expr {[lindex $starts 0] - 1}]]] ne ""} {
-        error "text before the first name in '$body'"
-    }
-
-    set pairs {}
-    foreach mark $marks start $starts next [lrange $starts 1 end] {
-        set name [string trim [string range $body $start [expr {$mark - 1}]]]
-        set last [expr {$next eq "" ? $length - 1 : $next - 1}]
-        set value [string trim [string range $body [expr {$mark + 1}] $last]]
-        if {$value eq ""} {
-            error "no value for $name in '$body'"
-        }
-        lappend pairs [string tolower $name] $value
-    }
-    return $pairs
-}
-
-# Writes SPICE scale suffixes out as factors (0.09u -> 9e-08).
-proc crescent::spiral_model_suffixes {expression} {
-    set factors {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    set pattern {[^\w.]((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([A-Za-z]+)(?![\w.])}
-    set text " $expression"
-    set result ""
-    set start 0
-    while {[regexp -indices -start $start $pattern $text whole number suffix]} {
-        set mantissa [string range $text {*}$number]
-        set letters  [string tolower [string range $text {*}$suffix]]
-        set factor ""
-        foreach {prefix value} $factors {
-            if {[string match $prefix* $letters]} {
-                set factor $value
-                break
-            }
-        }
-        append result [string range $text $start [expr {[lindex $number 0] - 1}]]
-        if {$factor eq ""} {
-            append result [string range $text {*}$number] [string range $text {*}$suffix]
-        } else {
-            append result "([format %.15g [expr {$mantissa * $factor}]])"
-        }
-        set start [expr {[lindex $whole 1] + 1}]
-    }
-    append result [string range $text $start end]
-    return [string range $result 1 end]
-}
-
-# The value of an expression in the section, through the MiM reader.
-proc crescent::spiral_model_value {section expression label} {
-    set name crescent_spiral_expression
-    set expression [string map {\" "" ' ""} $expression]
-    dict lappend section texts ".param $name = [spiral_model_suffixes $expression]"
-    try {
-        return [mim_parameter_value $section $name]
-    } on error message {
-        regsub {^crescent: } $message "" message
-        error "crescent: $label = '$expression' in '.lib [dict get $section name]' of [dict get $section file]: $message"
-    }
-}
-
-# The ngspice instance scale of the section (.option scale=1.0u), so that w
-# and l in microns meet model lengths in meters.
-proc crescent::spiral_model_scale {section} {
-    set values {}
-    foreach text [dict get $section raw] {
-        foreach {- value} [regexp -all -inline -line -nocase {^\.options?\M[^\n]*\mscale\s*=\s*(\S+)} $text] {
-            lappend values [spiral_model_value $section $value "option scale"]
-        }
-    }
-    if {[llength $values] == 0} {
-        error "crescent: no '.option scale' in '.lib [dict get $section name]' of [dict get $section file]"
-    }
-    foreach value $values {
-        if {abs($value / [lindex $values 0] - 1.0) > 1e-9} {
-            error "crescent: '.lib [dict get $section name]' sets two scales ([lsort -unique $values])"
-        }
-    }
-    set scale [lindex $values 0]
-    if {!($scale > 0) || $scale > 1.0} {
-        error "crescent: option scale = $scale is not a plausible length unit"
-    }
-    return $scale
-}
-
-# Type and parameters of one .model card, with brackets and quotes removed.
-proc crescent::spiral_model_card {section model} {
-    set pattern "^\\.model\\s+[regsub -all {\W} $model {\\&}]\\s+(\\w+)(\[^\\n\]*)\$"
-    set cards {}
-    foreach text [dict get $section raw] {
-        foreach {- type body} [regexp -all -inline -line -nocase $pattern $text] {
-            lappend cards [list [string tolower $type] [string trim $body]]
-        }
-    }
-    set where "'.lib [dict get $section name]' of [dict get $section file]"
-    if {[llength $cards] != 1} {
-        error "crescent: expected one .model $model in $where, found [llength $cards]"
-    }
-    lassign [lindex $cards 0] type body
-    if {[string index $body 0] eq "(" && [string index $body end] eq ")"} {
-        set body [string range $body 1 end-1]
-    }
-    if {[catch {spiral_model_assignments $body} pairs]} {
-        error "crescent: .model $model in $where cannot be read ($pairs)"
-    }
-    set values {}
-    foreach {name value} $pairs {
-        if {[regexp {^\{(.*)\}$} $value -> inner]} {
-            set value $inner
-        }
-        dict set values $name [string trim $value "\"' "]
-    }
-    return [dict create type $type values $values]
-}
 
 # Coefficients of an ngspice r model. A metal model must have the sheet
 # form rsh, dw, tc1, tc2 and a via model the lumped form res, tc1, tc2; any
 # other parameter fails, because the model could not apply it.
 proc crescent::spiral_model_resistor {section role scale} {
     set model [tech::interconnect_model $role]
-    set card [spiral_model_card $section $model]
+    set card [kit_model_card $section $model]
     if {[dict get $card type] ne "r"} {
         error "crescent: .model $model is of type [dict get $card type], not an r model"
     }
@@ -281,12 +76,12 @@ proc crescent::spiral_model_resistor {section role scale} {
         if {![dict exists $values $name]} {
             error "crescent: .model $model has no '$name'"
         }
-        dict set result $name [spiral_model_value $section [dict get $values $name] "$model $name"]
+        dict set result $name [kit_model_value $section [dict get $values $name] "$model $name"]
     }
     foreach name {short tref} {
         set value ""
         if {[dict exists $values $name]} {
-            set value [spiral_model_value $section [dict get $values $name] "$model $name"]
+            set value [kit_model_value $section [dict get $values $name] "$model $name"]
         }
         dict set result $name $value
     }
@@ -484,8 +279,8 @@ proc crescent::spiral_model_tech {} {
 # -----------------------------------------------------------------------------
 
 proc crescent::spiral_coefficients {{section tt}} {
-    set library [spiral_model_section $section]
-    set scale [spiral_model_scale $library]
+    set library [kit_model_section $section]
+    set scale [kit_model_scale $library]
     set result [spiral_model_tech]
     dict set result section  $section
     dict set result library  [dict get $library file]
@@ -701,7 +496,7 @@ proc crescent::spiral_model {parameters {temp 27} {section tt}} {
 
 proc crescent::spiral_model_evaluate {parameters coefficients temp} {
     variable spiral_frequency
-    variable spiral_tnom
+    variable kit_model_tnom
     set geometry [spiral_geometry $parameters]
     set width [dict get $parameters width]
     set pi [expr {acos(-1)}]
@@ -709,7 +504,7 @@ proc crescent::spiral_model_evaluate {parameters coefficients temp} {
     set inductance [spiral_inductance $parameters]
 
     # series R of the kit devices at temp
-    set delta [expr {$temp - $spiral_tnom}]
+    set delta [expr {$temp - $kit_model_tnom}]
     foreach role {m5 m4 via4} {
         set tc1 [dict get $coefficients $role tc1]
         set tc2 [dict get $coefficients $role tc2]

@@ -2,9 +2,15 @@
 # spiral_netlist.tcl       spiral inductance inserted into a netlist
 # =============================================================================
 
+package require crescent
+
 namespace eval crescent {
-    variable spiral_device   sky130_fd_pr__res_generic_m5
     variable spiral_leak_ohm 1e9
+}
+
+# The kit's met5 resistor, which extraction makes of a spiral's winding.
+proc crescent::spiral_device {} {
+    return [tech::interconnect_model m5]
 }
 
 # -----------------------------------------------------------------------------
@@ -258,8 +264,8 @@ proc crescent::spice_scope_label {scope} {
 # kit's met5 resistor model) and what each net touches: piece, cap, leak (an
 # R of at least spiral_leak_ohm to ground), or other.
 proc crescent::spiral_scope_index {scope globals} {
-    variable spiral_device
     variable spiral_leak_ohm
+    set device [string tolower [spiral_device]]
     set where [spice_scope_label $scope]
     set pieces  [dict create]
     set touches [dict create]
@@ -293,7 +299,7 @@ proc crescent::spiral_scope_index {scope globals} {
             if {[llength $words] < 4} {
                 error "crescent: netlist device $name at line $line in $where has too few fields"
             }
-            set model [lsearch -exact $lower $spiral_device]
+            set model [lsearch -exact $lower $device]
             if {$model >= 0} {
                 set nodes [lrange $lower 1 2]
                 if {$model != 3 || [string first = [join $nodes]] >= 0} {
@@ -393,7 +399,7 @@ proc crescent::spiral_walk {index start a b stops} {
             }
         }
         if {[llength $found] > 2} {
-            return [list fail "branches at net [dict get $spellings $next] into [llength $found] res_generic_m5 devices"]
+            return [list fail "branches at net [dict get $spellings $next] into [llength $found] [spiral_device] devices"]
         }
         if {$blocked || [llength $found] < 2} {
             return [list fail "ends in net [dict get $spellings $next]"]
@@ -421,7 +427,7 @@ proc crescent::spiral_chain {index record stops where} {
         }
     }
     if {![llength $starts]} {
-        error "crescent: spiral $name has no res_generic_m5 chain from [dict get $record a] to [dict get $record b] in $where (no device on net [dict get $record a])"
+        error "crescent: spiral $name has no [spiral_device] chain from [dict get $record a] to [dict get $record b] in $where (no device on net [dict get $record a])"
     }
 
     set chains {}
@@ -436,10 +442,10 @@ proc crescent::spiral_chain {index record stops where} {
     }
     if {[llength $chains] > 1} {
         set first [lmap chain $chains {dict get $pieces [lindex $chain 0] name}]
-        error "crescent: spiral $name has parallel res_generic_m5 chains from [dict get $record a] to [dict get $record b] in $where (starting at [join $first {, }])"
+        error "crescent: spiral $name has parallel [spiral_device] chains from [dict get $record a] to [dict get $record b] in $where (starting at [join $first {, }])"
     }
     if {![llength $chains]} {
-        error "crescent: spiral $name has no res_generic_m5 chain from [dict get $record a] to [dict get $record b] in $where: the chain [join $failures {; }]"
+        error "crescent: spiral $name has no [spiral_device] chain from [dict get $record a] to [dict get $record b] in $where: the chain [join $failures {; }]"
     }
     return [lindex $chains 0]
 }
@@ -522,9 +528,9 @@ proc crescent::spiral_insert {text spirals} {
             }
         }
         if {[llength $unclaimed] == 1} {
-            error "crescent: res_generic_m5 device [lindex $unclaimed 0] in $where matches no spiral"
+            error "crescent: [spiral_device] device [lindex $unclaimed 0] in $where matches no spiral"
         } elseif {[llength $unclaimed]} {
-            error "crescent: res_generic_m5 devices [join $unclaimed {, }] in $where match no spiral"
+            error "crescent: [spiral_device] devices [join $unclaimed {, }] in $where match no spiral"
         }
     }
 
@@ -636,3 +642,5 @@ proc crescent::spiral_insert_file {in out spirals} {
     close $channel
     return $out
 }
+
+package provide crescent_netlist 0.1
