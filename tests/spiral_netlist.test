@@ -54,6 +54,22 @@ test spiral-netlist-insert-1 {a single device gets the inductor at its a end} {
     expr {[crescent::spiral_insert $text [list $single]] eq $expected && $expected ne $text}
 } 1
 
+# The kit device is the tech file's met5 interconnect model, so a renamed
+# model finds the renamed devices and no longer finds the kit's.
+test spiral-netlist-device-1 {the spiral device name comes from the tech file} -setup {
+    set saved $crescent::tech::interconnect_models
+    dict set crescent::tech::interconnect_models m5 nokit_res_m5
+} -body {
+    set text [netlist spiral_netlist_single.spice]
+    set renamed [string map {sky130_fd_pr__res_generic_m5 nokit_res_m5} $text]
+    set inserted [crescent::spiral_insert $renamed [list $single]]
+    set status [catch {crescent::spiral_insert $text [list $single]} message]
+    list [regexp -line {^Lmain A A_lmain 1.234e-09$} $inserted] $status \
+        [string match {*spiral main has no nokit_res_m5 chain from A to B*} $message]
+} -cleanup {
+    set crescent::tech::interconnect_models $saved
+} -result {1 1 1}
+
 test spiral-netlist-resistance-1 {a series resistance sits between the inductor and the device} {
     set text [netlist spiral_netlist_single.spice]
     set record [dict replace $single resistance 2.4]

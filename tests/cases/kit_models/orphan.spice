@@ -1,0 +1,5 @@
+* =============================================================================
+* orphan.spice             a continuation line that continues nothing
+* =============================================================================
+
++ orphan = 1
