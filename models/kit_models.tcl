@@ -474,7 +474,9 @@ proc crescent::kit_model_evaluate {section expression depth} {
     if {$depth > 8} {
         error "crescent: parameters nest too deeply at '$expression'"
     }
+    # ngspice reads 'x' as {x}
     set text [string tolower [string map {\{ ( \} )} $expression]]
+    regsub -all {'([^']*)'} $text {(\1)} text
     set resolved ""
     set start 0
     foreach match [regexp -all -inline -indices {\m[a-z_]\w*\M(?!\s*\()} $text] {

@@ -124,13 +124,14 @@ test kit-models-comment-3 {where an end-of-line comment starts} -body {
 # The tt section of kit_models_nested.lib.spice sets order = 0 and includes
 # first.spice (order = 1), which includes deeper/second.spice, which
 # includes ../third.spice (order = 3) before it sets order = 2. In ngspice's
-# order the last value is 2, and total = 2 + 1 + 2 + 3 + 4 = 12.
+# order the last value is 2, and total = 2 + 1 + 2 + 3 + 4 = 12. ngspice
+# reads the value 'first+1' in quotes as in braces.
 
 test kit-models-include-1 {three levels of includes read in ngspice's order} -body {
     set library kit_models_nested.lib.spice
-    set names {order total shared}
+    set names {order total shared quoted}
     list [values [section $library tt] $names] [ngspice_values $library tt $names]
-} -result {{2 12 4} {2 12 4}}
+} -result {{2 12 4 2} {2 12 4 2}}
 
 test kit-models-include-2 {files are read depth first, each once} -body {
     set length [string length "$::cases/"]
