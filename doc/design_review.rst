@@ -46,7 +46,7 @@ The table lists every finding with its current status.
      - medium
      - The series R is the kit device at the extracted width and length, with
        rsh, dw and tc1 read from the kit files.
-     - The series R of ``lib/spiral_model.tcl`` reads rsh, dw, tc1 and tc2
+     - The series R of ``models/spiral_model.tcl`` reads rsh, dw, tc1 and tc2
        from the kit, and its tests hold it to ngspice runs of the kit device
        at 27 and 85 degC. The spiral_r row itself stays open for a tool fault
        (item 13, ``primitives:spec:spiral_r``), and the hot crossing is not

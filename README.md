@@ -18,7 +18,7 @@ The primitives built so far are listed below. A cell is named from its parameter
 | `xres_serpentine` | res_xhigh_po segments of one kit width joined at alternate ends by li1 | res_xhigh_po segments in series |
 | `pnp_array` | 3 by 3 common-centroid pnp_05v5 array, one centre unit against eight, shared base and collector | nine pnp_05v5 units |
 
-The spiral has a lumped pi model (`lib/spiral_model.tcl`, described in `doc/spiral_model.md`), and `crescent::spiral_insert` puts each spiral's inductance in series with its extracted resistor in a netlist. The res_xhigh_po model is described in `doc/xres_serpentine.md`. What is still unbuilt stands in `signoff/pending`.
+The spiral has a lumped pi model (`models/spiral_model.tcl`, described in `doc/spiral_model.md`), and `crescent::spiral_insert` puts each spiral's inductance in series with its extracted resistor in a netlist. The res_xhigh_po model is described in `doc/xres_serpentine.md`. What is still unbuilt stands in `signoff/pending`.
 
 ## 2. LNA
 
@@ -49,6 +49,16 @@ set cell [crescent::mos_draw {device nfet_01v8 w 5 nf 8 l 0.15}]
 ```
 
 Each primitive has `crescent::NAME_defaults`, `crescent::NAME_check` (rejects an illegal parameter with an error that names it) and `crescent::NAME_draw`. Every layer name and rule value comes from `lib/tech_sky130.tcl`, the only kit-specific file.
+
+The models of the MiM array, the res_xhigh_po serpentine and the spiral are in the package `crescent_models`, and the spiral netlist editor is in `crescent_netlist`. Both run in plain `tclsh` and load `crescent` for its geometry and tech file, while Magic loads only the drawing code.
+
+```tcl
+lappend auto_path lib models
+package require crescent_models
+puts [crescent::mim_array_capacitance {rows 3 columns 3 w 10 l 10}]
+```
+
+Every model reads its coefficients through one reader of the kit's ngspice library (`models/kit_models.tcl`). It reads a `.lib` section with the files that it includes at any depth, each file once and in ngspice's order, and drops comments as ngspice 45 does, from each physical line before the `+` lines are joined. `crescent::kit_model_library` names another library file in place of the kit's.
 
 ## 4. Set-up and commands
 
@@ -89,7 +99,9 @@ The table gives the folders.
 
 | path | contents |
 |---|---|
-| `lib/` | the package `crescent`: `tech_sky130.tcl` and one file a primitive |
+| `lib/` | the package `crescent`: `tech_sky130.tcl` and the drawing code, one file a primitive |
+| `models/` | the package `crescent_models`: the kit-model reader and the MiM, res_xhigh_po and spiral models |
+| `netlist/` | the package `crescent_netlist`: the spiral netlist editor |
 | `primitives/` | `build.tcl` (test instances), `cells/` (LVS schematics), `benches/` |
 | `lna/` | sizing, schematic, bias network, bias study and benches of the LNA |
 | `tools/` | own checks and table generators |

@@ -36,7 +36,7 @@ The devices of `lna_bias` are listed below, with sizes in um. Every size is one 
 | `xmsd` | nfet_01v8 | w 1, l 1 | `mos` | start-up pull-down, gate at the core node |
 | `xmsi` | nfet_01v8 | w 0.42, l 4 | `mos` | start-up injector on the pfet gates |
 
-The resistances are those of `crescent::xres_serpentine_resistance` at tt and 27 degC, for example `echo 'lappend auto_path lib; package require crescent; puts [crescent::xres_serpentine_resistance {width 0.69 length 10.685 segments 4}]' | tclsh`, at commit ff3453d. The MiM values follow from the kit's 2 fF per square um and its 0.15 um dw.
+The resistances are those of `crescent::xres_serpentine_resistance` at tt and 27 degC, for example `echo 'lappend auto_path lib models; package require crescent_models; puts [crescent::xres_serpentine_resistance {width 0.69 length 10.685 segments 4}]' | tclsh`, at commit d03cf54. The MiM values follow from the kit's 2 fF per square um and its 0.15 um dw.
 
 The cascode `xmc` has twice the finger density of M2, which lowers its Vgs by about as much as DIBL lowers M2's, whose drain is at vdd. The reference device's Vds then stays within 26 mV of M1's at the nine binding points (section 4), and M1 copies its reference at nearly the same Vds at every corner.
 

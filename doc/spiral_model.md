@@ -4,7 +4,7 @@
 
 The octagonal met5 spiral is described by a lumped pi model. An ideal inductance is placed in series with the kit's met5 resistor at the winding's size, the via4 cuts and the met4 underpass. Half of the winding's capacitance to substrate is placed at each terminal, and the overlap capacitance of the underpass is placed across the terminals. Every resistor and capacitor coefficient is read from the kit's files under `$PDK_ROOT` when the model is called, so the series R follows the res corner and the temperature.
 
-The model is computed by `lib/spiral_model.tcl`, which is part of the package `crescent` and runs in plain `tclsh`. Its commands are listed below.
+The model is computed by `models/spiral_model.tcl`, which is part of the package `crescent_models` and runs in plain `tclsh`. Its commands are listed below.
 
 | command | returns |
 |---|---|
@@ -57,7 +57,7 @@ The width w and length l are in um because the kit sets `.option scale=1.0u`, an
 
 Note that ngspice 45 ignores the kit's `tref = 30` ("unrecognized parameter (tref) - ignored") and refers tc1 and tc2 to its TNOM of 27 degC. The model does the same (Tnom = 27 degC), so that it agrees with every bench that holds the kit device. Tests spiral-model-r-7 and spiral-model-r-8 of `tclsh tests/spiral_model.test` run one `sky130_fd_pr__res_generic_m5` at the winding's w and l and the model subcircuit in ngspice (tt at 27 and 85 degC, hh at -40 and 85 degC) and hold the winding R within 1e-6 and the series R within 1e-5 of the model, at commit 4503f10. Referred to 30 degC, the model fails them.
 
-The coefficients are read from the `.lib` section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and the files that it includes. The values of the tt section are listed below, as `echo 'lappend auto_path lib; package require crescent; puts [crescent::spiral_coefficients tt]' | tclsh` prints them at commit 4503f10.
+The coefficients are read from the `.lib` section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and the files that it includes. The values of the tt section are listed below, as `echo 'lappend auto_path lib models; package require crescent_models; puts [crescent::spiral_coefficients tt]' | tclsh` prints them at commit d03cf54.
 
 | coefficient | tt value | file under `libs.tech/combined` |
 |---|---|---|

@@ -46,7 +46,7 @@ R = n (rs * leff / wc + 2 * h / (wc + wh) * f_head * k_head(T)) + (n - 1) * R_jo
 
 Here leff = l - dl, weff = w - dw + 2 polycd, wc = weff - kc * max(wk - w, 0) and k_head(T) = 1 + tc1 (T - tnom) + tc2 (T - tnom)^2. The li joint is R_joint = rsh_li * 0.48 / (2.16 - 2 dw_li), with the li model's tc1 and tc2 about 27 degC. The li over a contact area is part of the kit's head and is not counted again.
 
-Every coefficient is read when the model is called, from the `.lib` section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and every file that it includes at any depth. The form of the kit's subcircuit is checked before its numbers are taken. The sized device (for example sky130_fd_pr__res_xhigh_po_0p69) must place the generic one at its own width, and a missing or garbled file, section, parameter or form fails with an error. `crescent::xres_model_library` names another library file in place of the kit's. The tt values are listed below, as `echo 'lappend auto_path lib; package require crescent; puts [crescent::xres_coefficients res_xhigh_po 0.69 tt]' | tclsh` prints them at commit 7e135ff.
+Every coefficient is read when the model is called, from the `.lib` section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and every file that it includes at any depth. The form of the kit's subcircuit is checked before its numbers are taken. The sized device (for example sky130_fd_pr__res_xhigh_po_0p69) must place the generic one at its own width, and a missing or garbled file, section, parameter or form fails with an error. `crescent::kit_model_library` names another library file in place of the kit's. The tt values are listed below, as `echo 'lappend auto_path lib models; package require crescent_models; puts [crescent::xres_coefficients res_xhigh_po 0.69 tt]' | tclsh` prints them at commit d03cf54.
 
 | coefficient | tt value | file under `libs.tech/combined` |
 |---|---|---|
@@ -65,7 +65,7 @@ The res corner sections `hh` and `ll` give rs = 2300 and 1700 ohm/sq with f_head
 
 ## 4. Temperature
 
-The kit gives the body tc1 = -1.47e-3 - 5e-7 * rs (-2.47e-3 at tt) and tc2 = 2.7e-6 about 25 degC. Its value depends on the device voltages, so ngspice 45 turns the body into a behavioural resistor and drops the model card's tc1 and tc2. The model leaves the body at its 25 degC value for the same reason, so that it matches every simulation of the project, and only the heads and the li joints follow the temperature. Test xres-model-6 of `tclsh tests/xres_serpentine.test` runs the kit devices in ngspice at 27, 85 and -40 degC and holds the device part of the model within 1e-6, at commit 7e135ff. A simulated bias current through this resistor therefore shows none of the kit's intended -14 % from 25 to 85 degC.
+The kit gives the body tc1 = -1.47e-3 - 5e-7 * rs (-2.47e-3 at tt) and tc2 = 2.7e-6 about 25 degC. Its value depends on the device voltages, so ngspice 45 turns the body into a behavioural resistor and drops the model card's tc1 and tc2. The model leaves the body at its 25 degC value for the same reason, so that it matches every simulation of the project, and only the heads and the li joints follow the temperature. Test xres-model-6 of `tclsh tests/xres_model.test` runs the kit devices in ngspice at 27, 85 and -40 degC and holds the device part of the model within 1e-6, at commit d03cf54. A simulated bias current through this resistor therefore shows none of the kit's intended -14 % from 25 to 85 degC.
 
 ## 5. Geometry search
 
@@ -83,7 +83,7 @@ The reach runs from one segment of 0.51 um to `max_segments` segments of `max_le
 
 ## 6. Characteristics
 
-The test instance `crescent_xres_w0p69_l2p115_n3` is three 0.69 um segments of l = 2.115 um, with an outline of 3.03 um by 6.275 um (24.1 um^2). Its model figures are given below in ohm, from `echo 'lappend auto_path lib; package require crescent; puts [crescent::xres_serpentine_figures {width 0.69 length 2.115 segments 3} TEMP SECTION]' | tclsh` at commit 7e135ff.
+The test instance `crescent_xres_w0p69_l2p115_n3` is three 0.69 um segments of l = 2.115 um, with an outline of 3.03 um by 6.275 um (24.1 um^2). Its model figures are given below in ohm, from `echo 'lappend auto_path lib models; package require crescent_models; puts [crescent::xres_serpentine_figures {width 0.69 length 2.115 segments 3} TEMP SECTION]' | tclsh` at commit d03cf54.
 
 | section, temperature | body | head | segment | li joint | total |
 |---|---|---|---|---|---|
