@@ -106,7 +106,6 @@ proc crescent::kit_model_section {{section tt}} {
     if {[dict exists $kit_model_sections $key]} {
         return [dict get $kit_model_sections $key]
     }
-    set where "'.lib $section' of $library"
 
     # lines of the section in the top file
     set lines [kit_model_lines $library]
@@ -184,23 +183,23 @@ proc crescent::kit_model_section {{section tt}} {
             .param {
                 # ngspice takes an empty .param, which the kit's hl and lh
                 # sections hold
-                set body [string range $text 6 end]
-                if {[string trim $body] eq ""} {
+                set assignments [string range $text 6 end]
+                if {[string trim $assignments] eq ""} {
                     continue
                 }
-                if {[catch {kit_model_assignments $body} pairs]} {
+                if {[catch {kit_model_assignments $assignments} pairs]} {
                     error "crescent: $label cannot be read ($pairs): $text"
                 }
-                foreach {name value} $pairs {
-                    dict lappend params $name [list [kit_model_suffixes $value] $path $position]
+                foreach {parameter value} $pairs {
+                    dict lappend params $parameter [list [kit_model_suffixes $value] $path $position]
                 }
             }
             .model {
-                if {![regexp -nocase {^\.model\s+(\S+)\s+([a-z]\w*)(.*)$} $text -> name type body]} {
+                if {![regexp -nocase {^\.model\s+(\S+)\s+([a-z]\w*)(.*)$} $text -> model type card]} {
                     error "crescent: $label is not a .model card: $text"
                 }
-                dict lappend models [string tolower $name] \
-                    [list [string tolower $type] [string trim $body] $path]
+                dict lappend models [string tolower $model] \
+                    [list [string tolower $type] [string trim $card] $path]
             }
             .option - .options {
                 lappend options [list $text $path]
