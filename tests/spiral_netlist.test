@@ -4,10 +4,11 @@
 
 package require tcltest
 namespace import tcltest::*
-lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
-package require crescent
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib] [file join $root netlist]
+package require crescent_netlist
 
-set cases [file join [file dirname [file normalize [info script]]] cases]
+set cases [file join $root tests cases]
 
 # scratch folder outside the repository
 close [file tempfile scratch]
@@ -52,6 +53,22 @@ test spiral-netlist-insert-1 {a single device gets the inductor at its a end} {
         "R0 A_lmain B sky130_fd_pr__res_generic_m5 w=6 l=142.5\nLmain A A_lmain 1.234e-09\n"] $text]
     expr {[crescent::spiral_insert $text [list $single]] eq $expected && $expected ne $text}
 } 1
+
+# The kit device is the tech file's met5 interconnect model, so a renamed
+# model finds the renamed devices and no longer finds the kit's.
+test spiral-netlist-device-1 {the spiral device name comes from the tech file} -setup {
+    set saved $crescent::tech::interconnect_models
+    dict set crescent::tech::interconnect_models m5 nokit_res_m5
+} -body {
+    set text [netlist spiral_netlist_single.spice]
+    set renamed [string map {sky130_fd_pr__res_generic_m5 nokit_res_m5} $text]
+    set inserted [crescent::spiral_insert $renamed [list $single]]
+    set status [catch {crescent::spiral_insert $text [list $single]} message]
+    list [regexp -line {^Lmain A A_lmain 1.234e-09$} $inserted] $status \
+        [string match {*spiral main has no nokit_res_m5 chain from A to B*} $message]
+} -cleanup {
+    set crescent::tech::interconnect_models $saved
+} -result {1 1 1}
 
 test spiral-netlist-resistance-1 {a series resistance sits between the inductor and the device} {
     set text [netlist spiral_netlist_single.spice]
@@ -152,7 +169,7 @@ test spiral-netlist-insert-9 {the file form writes what the text form returns} {
 test spiral-netlist-chain-1 {a spiral with no chain between its nets fails} -body {
     crescent::spiral_insert [netlist spiral_netlist_two.spice] \
         [list $gate $source [spiral load vdd d1 5e-9]]
-} -returnCodes error -match glob -result {*spiral load has no res_generic_m5 chain from vdd to d1 in the top level*}
+} -returnCodes error -match glob -result {*spiral load has no sky130_fd_pr__res_generic_m5 chain from vdd to d1 in the top level*}
 
 test spiral-netlist-chain-2 {a spiral missing from the list fails on its devices} -body {
     crescent::spiral_insert [netlist spiral_netlist_two.spice] [list $gate]
@@ -169,7 +186,7 @@ test spiral-netlist-chain-4 {a chain that branches fails} -body {
 
 test spiral-netlist-chain-5 {a chain that ends in a net other than b fails} -body {
     crescent::spiral_insert [netlist spiral_netlist_chain.spice] [list [spiral main A Z 1e-9 $chain_cell]]
-} -returnCodes error -match glob -result {*spiral main has no res_generic_m5 chain from A to Z*ends in net B*}
+} -returnCodes error -match glob -result {*spiral main has no sky130_fd_pr__res_generic_m5 chain from A to Z*ends in net B*}
 
 test spiral-netlist-chain-6 {two spirals claiming the same device fail} -body {
     crescent::spiral_insert [netlist spiral_netlist_chain.spice] \
@@ -198,7 +215,7 @@ test spiral-netlist-chain-10 {two parallel chains between the same nets fail} -b
     set text [string map {"C0 A B" "R9 B A sky130_fd_pr__res_generic_m5 w=6 l=142.5\nC0 A B"} \
         [netlist spiral_netlist_single.spice]]
     crescent::spiral_insert $text [list $single]
-} -returnCodes error -match glob -result {*spiral main has parallel res_generic_m5 chains*}
+} -returnCodes error -match glob -result {*spiral main has parallel sky130_fd_pr__res_generic_m5 chains*}
 
 test spiral-netlist-chain-11 {a named subckt missing from the netlist fails} -body {
     crescent::spiral_insert [netlist spiral_netlist_single.spice] [list [spiral main A B 1e-9 nokit_spiral]]
