@@ -654,7 +654,7 @@ proc crescent::spiral_for {target max_diameter {options {}}} {
         tolerance  0.01          \
         widths     {4 6 8 10 12} \
         spacings   {2.0}         \
-        max_turns  8             \
+        max_turns  [dict get [spiral_maxima] turns] \
         temp       27            \
         section    tt            \
     ]
@@ -680,6 +680,7 @@ proc crescent::spiral_for {target max_diameter {options {}}} {
     }
     require_integer  spiral_for max_turns $max_turns
     require_at_least spiral_for max_turns $max_turns 1
+    require_at_most  spiral_for max_turns $max_turns [dict get [spiral_maxima] turns]
     foreach width $widths {
         require_at_least spiral_for width $width [tech::rule m5_width]
         require_on_grid  spiral_for width $width

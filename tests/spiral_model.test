@@ -445,4 +445,12 @@ test spiral-model-subckt-4 {a subcircuit name that is not a word fails} -body {
     crescent::spiral_subckt {l d} $medium
 } -returnCodes error -match glob -result {*is not a subcircuit name*}
 
+test spiral-for-turns-5 {the search may go up to the primitive's five turns} -body {
+    dict get [crescent::spiral_for 5.5e-9 240 {widths {10} max_turns 5}] turns
+} -result 5
+
+test spiral-for-turns-6 {a search past the primitive's turn bound fails by name} -body {
+    crescent::spiral_for 5.5e-9 240 {widths {10} max_turns 6}
+} -returnCodes error -match glob -result {*spiral_for parameter max_turns = 6 is over its maximum 5*}
+
 cleanupTests

@@ -117,7 +117,7 @@ The series R over res corner and temperature is given below in ohm, from the sam
 | `tolerance` | 0.01 | allowed relative error of L |
 | `widths` | 4 6 8 10 12 | track widths in um, at least the met5 minimum of 1.6 um |
 | `spacings` | 2.0 | turn spacings in um, at least 1.6 um |
-| `max_turns` | 8 | highest turn count |
+| `max_turns` | 5 | highest turn count, the spiral primitive's own bound |
 | `temp`, `section` | 27, tt | conditions of the Q |
 
 The widths stop at 12 um and the spacing stays at 2 um by default, because the DC Q keeps rising with width and with tighter turns while the current crowding at the track edges and the coupling between turns are not modelled.
