@@ -36,6 +36,8 @@ proc write_file {path text} {
 
 set headers [dict create \
     empty [write_file [file join $scratch empty.spice] ""] \
+    cold  [write_file [file join $scratch cold.spice] ".temp 16.85\n"] \
+    room  [write_file [file join $scratch room.spice] ".temp 27\n"] \
     hot   [write_file [file join $scratch hot.spice] ".temp 85\n"] \
     kit   [write_file [file join $scratch kit.spice] [join [list \
         ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
@@ -158,9 +160,10 @@ proc s_from_z {z} {
     ]
 }
 
-# Figures of a passive two-port at one temperature. Its noise factor is the
-# inverse of its available gain from a 50 ohm source, |S21|^2 / (1 - |S22|^2).
-proc passive_figures {s} {
+# Figures of a passive two-port at temp degC. At 290 K its noise factor is
+# the inverse of its available gain from a 50 ohm source,
+# |S21|^2 / (1 - |S22|^2), and F - 1 scales with its temperature over 290 K.
+proc passive_figures {s {temp 16.85}} {
     lassign $s s11 s12 s21 s22
     set delta [cabs [csub [cmul $s11 $s22] [cmul $s12 $s21]]]
     set k [expr {(1 - [cabs $s11]**2 - [cabs $s22]**2 + $delta**2)
@@ -168,7 +171,8 @@ proc passive_figures {s} {
     return [dict create \
         s21_db [expr {20 * log10([cabs $s21])}] \
         s11_db [expr {20 * log10([cabs $s11])}] \
-        nf_db  [expr {10 * log10((1 - [cabs $s22]**2) / [cabs $s21]**2)}] \
+        nf_db  [expr {10 * log10(1 + ((1 - [cabs $s22]**2) / [cabs $s21]**2 - 1)
+            * ($temp + 273.15) / 290.0)}] \
         k      $k \
         delta  $delta \
     ]
@@ -179,12 +183,12 @@ proc passive_figures {s} {
 set pad_z [pi_z 150 37.4 150]
 set pad [passive_figures [s_from_z $pad_z]]
 
-proc tuned_figures {frequency} {
+proc tuned_figures {frequency {temp 16.85}} {
     set omega [expr {2 * acos(-1) * $frequency}]
     set reactance [expr {$omega * 100e-9 - 1.0 / ($omega * 42.54618367e-15)}]
     set z $::pad_z
     lset z 0 [cadd [lindex $z 0] [list 0 $reactance]]
-    return [passive_figures [s_from_z $z]]
+    return [passive_figures [s_from_z $z] $temp]
 }
 
 # K of the pad with a conductance g across rfin. Y12 is real, so
@@ -199,73 +203,101 @@ proc negative_k {resistance} {
 # -----------------------------------------------------------------------------
 # rf on the 6 dB pad
 # -----------------------------------------------------------------------------
-# A matched pad at the simulation temperature has F = 1 / available gain,
-# 6.0 dB. The 37.4 ohm arm gives S21 = -6.0129 dB and K = 2.1217 against the
-# 2.125 of an exact 6.02 dB pad.
+# The noise figure takes the source at 290 K, so the pad reads exactly its
+# loss only at 16.85 degC. The 37.4 ohm arm gives S21 = -6.0129 dB and
+# K = 2.1217 against the 2.125 of an exact 6.02 dB pad. At 27 degC an exact
+# pad reads 10 log10(1 + 3 x 300.15 / 290) = 6.13 dB and this one 6.1253 dB.
+
+set pad_run {rf lna_pad lna_pad.spice cold 16.85}
 
 test lna-rf-pad-1 {the pad gives S21 = -6.0 dB} -body {
-    set value [figure [result rf lna_pad lna_pad.spice] s21_db]
+    set value [figure [result {*}$pad_run] s21_db]
     list [near $value -6.0 0.05] [near $value [dict get $pad s21_db] 0.001]
 } -result {1 1}
 
-test lna-rf-pad-2 {the pad gives NF = 6.0 dB} -body {
-    set value [figure [result rf lna_pad lna_pad.spice] nf_db]
+test lna-rf-pad-2 {the pad at 16.85 degC gives NF = 6.0 dB} -body {
+    set value [figure [result {*}$pad_run] nf_db]
     list [near $value 6.0 0.05] [near $value [dict get $pad nf_db] 0.001]
 } -result {1 1}
 
 test lna-rf-pad-3 {the pad gives K = 2.125 within 1 %} -body {
-    set value [figure [result rf lna_pad lna_pad.spice] k_min]
+    set value [figure [result {*}$pad_run] k_min]
     list [near $value 2.125 0.02125] [near $value [dict get $pad k] 1e-4]
 } -result {1 1}
 
 test lna-rf-pad-4 {the pad's S11 is very low and as computed} -body {
-    set value [figure [result rf lna_pad lna_pad.spice] s11_db]
+    set value [figure [result {*}$pad_run] s11_db]
     list [expr {$value < -60}] [near $value [dict get $pad s11_db] 0.01]
 } -result {1 1}
 
 test lna-rf-pad-5 {the pad's |S11 S22 - S12 S21| is as computed} -body {
-    near [figure [result rf lna_pad lna_pad.spice] delta_max] [dict get $pad delta] 1e-4
+    near [figure [result {*}$pad_run] delta_max] [dict get $pad delta] 1e-4
 } -result 1
 
 test lna-rf-pad-6 {the supply current is VDD / 1.8 kohm} -body {
-    near [figure [result rf lna_pad lna_pad.spice] idd_ma] [expr {1.8 / 1.8}] 1e-4
+    near [figure [result {*}$pad_run] idd_ma] [expr {1.8 / 1.8}] 1e-4
 } -result 1
 
 test lna-rf-pad-7 {ngspice's sp noise figure equals the bench's on the pad} -body {
-    set run [result rf lna_pad lna_pad.spice]
+    set run [result {*}$pad_run]
     near [figure $run nf_sp_2g44_db] [figure $run nf_2g44_db] 0.001
 } -result 1
 
 test lna-rf-pad-8 {the pad misses s21, so rf_ok is 0} -body {
-    figure [result rf lna_pad lna_pad.spice] rf_ok
+    figure [result {*}$pad_run] rf_ok
 } -result 0
 
 test lna-rf-pad-9 {stdout holds exactly the ten figures} -body {
-    set run [result rf lna_pad lna_pad.spice]
+    set run [result {*}$pad_run]
     lsort [dict keys [dict get $run figures]]
 } -result [lsort {s21_db s11_db nf_db k_min delta_max idd_ma match_ghz
     nf_2g44_db nf_sp_2g44_db rf_ok}]
 
-test lna-rf-pad-10 {at 85 degC the pad still gives NF = 6.0 dB} -body {
+test lna-rf-pad-10 {the pad at 27 degC gives NF = 6.13 dB} -body {
+    set value [figure [result rf lna_pad lna_pad.spice room 27] nf_db]
+    set exact [expr {10 * log10(1 + 3 * 300.15 / 290)}]
+    list [format %.2f $exact] [near $value $exact 0.01] \
+        [near $value [dict get [passive_figures [s_from_z $pad_z] 27] nf_db] 0.001]
+} -result {6.13 1 1}
+
+test lna-rf-pad-11 {the pad at 85 degC gives NF as computed} -body {
     set value [figure [result rf lna_pad lna_pad.spice hot 85] nf_db]
-    near $value [dict get $pad nf_db] 0.001
+    near $value [dict get [passive_figures [s_from_z $pad_z] 85] nf_db] 0.001
 } -result 1
 
-test lna-rf-pad-11 {a header temperature other than SIGNOFF_TEMP fails} -body {
+test lna-rf-pad-12 {the sp noise figure, converted to 290 K, equals the bench's at 27 and 85 degC} -body {
+    lmap {header temp} {room 27 hot 85} {
+        set run [result rf lna_pad lna_pad.spice $header $temp]
+        near [figure $run nf_sp_2g44_db] [figure $run nf_2g44_db] 0.001
+    }
+} -result {1 1}
+
+test lna-rf-pad-13 {a header temperature other than SIGNOFF_TEMP fails} -body {
     set run [result rf lna_pad lna_pad.spice hot 27]
     list [dict get $run status] [dict get $run stdout] \
         [string match "*ngspice ran at 85* signoff asked for 27*" [dict get $run stderr]]
 } -result {1 {} 1}
+
+test lna-rf-reference-1 {the conversion of the sp noise figure is none at 290 K} -body {
+    list [format %.6f [rfbench::refer_to_standard 6.0 16.85]] \
+        [format %.4f [rfbench::refer_to_standard [expr {10 * log10(4)}] 27]]
+} -result {6.000000 6.1331}
+
+test lna-rf-reference-2 {the bench's noise figure takes the source at 290 K} -body {
+    set inoise [expr {sqrt(4 * 1.380649e-23 * 290.0 * 50)}]
+    format %.4f [rfbench::noise_figure $inoise]
+} -result 3.0103
 
 # -----------------------------------------------------------------------------
 # rf band edges and match
 # -----------------------------------------------------------------------------
 # Behind the series L-C tuned to 2.44 GHz the pad is worst at 2.4835 GHz,
 # the band edge further from 2.44 GHz. Its S21 there is 0.15 dB below that at
-# 2.480 GHz, so a sweep that missed the edge would fail.
+# 2.480 GHz, so a sweep that missed the edge would fail. It runs at
+# 16.85 degC, where its noise figure is its loss.
 
 test lna-rf-tuned-1 {S21, S11 and NF are the worst, at the upper band edge} -body {
-    set run [result rf lna_pad_tuned lna_pad.spice]
+    set run [result rf lna_pad_tuned lna_pad.spice cold 16.85]
     set edge [tuned_figures 2.4835e9]
     list \
         [near [figure $run s21_db] [dict get $edge s21_db] 0.001] \
@@ -275,7 +307,7 @@ test lna-rf-tuned-1 {S21, S11 and NF are the worst, at the upper band edge} -bod
 } -result {1 1 1 1}
 
 test lna-rf-tuned-2 {the match lies at the L-C resonance} -body {
-    figure [result rf lna_pad_tuned lna_pad.spice] match_ghz
+    figure [result rf lna_pad_tuned lna_pad.spice cold 16.85] match_ghz
 } -result 2.440
 
 # -----------------------------------------------------------------------------

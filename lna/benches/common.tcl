@@ -118,7 +118,7 @@ proc lnabench::check_aborted {log} {
 }
 
 # Every analysis must have run at the signoff temperature, because the
-# noise figure refers the source noise to it.
+# circuit's noise is taken there and the sp noise figure is converted from it.
 proc lnabench::check_temperature {log temp} {
     set text [benchkit::read_text $log]
     set values [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $text]

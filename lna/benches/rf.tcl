@@ -15,6 +15,7 @@ namespace eval rfbench {
     variable band      {2.4e9  2.4835e9 168}
     variable center    2.44e9
     variable boltzmann 1.380649e-23
+    variable reference 290.0
 }
 
 # -----------------------------------------------------------------------------
@@ -80,13 +81,25 @@ proc rfbench::write_deck {path header netlist instance vdd} {
 # Figures
 # -----------------------------------------------------------------------------
 
-# Noise figure in dB from the input-referred noise density (V/sqrt(Hz)),
-# against the source resistor's noise at the simulation temperature.
-proc rfbench::noise_figure {inoise temp} {
+# Noise figure in dB from the input-referred noise density (V/sqrt(Hz)).
+# The source is taken at the standard 290 K, while the circuit's own noise
+# comes from the corner temperature.
+proc rfbench::noise_figure {inoise} {
     variable boltzmann
+    variable reference
     variable z0
-    set source [expr {4.0 * $boltzmann * ($temp + 273.15) * $z0}]
+    set source [expr {4.0 * $boltzmann * $reference * $z0}]
     return [expr {10.0 * log10(1.0 + $inoise * $inoise / $source)}]
+}
+
+# ngspice's sp noise figure refers the source to the simulation temperature
+# (it scales the noise correlation matrix by 4 k T of the circuit), so it is
+# converted to the 290 K source here and compared like with like. F - 1 is
+# the added noise over k T of the source, hence the factor T / 290 K.
+proc rfbench::refer_to_standard {nf_db temp} {
+    variable reference
+    set excess [expr {pow(10.0, $nf_db / 10.0) - 1.0}]
+    return [expr {10.0 * log10(1.0 + $excess * ($temp + 273.15) / $reference)}]
 }
 
 # The figures of one run from its folder, as a name and value list.
@@ -117,7 +130,7 @@ proc rfbench::figures {directory log temp} {
     lnabench::check_scale $noise_rows $band_start $band_stop $band_count "the noise sweep"
 
     set nf_rows [lmap row $noise_rows {
-        list [lindex $row 0] [noise_figure [lindex $row 1] $temp]
+        list [lindex $row 0] [noise_figure [lindex $row 1]]
     }]
     set step [expr {($band_stop - $band_start) / ($band_count - 1.0)}]
     set center_index [expr {round(($center - $band_start) / $step)}]
@@ -131,7 +144,7 @@ proc rfbench::figures {directory log temp} {
         idd_ma        [expr {$idd * 1e3}] \
         match_ghz     [expr {[lindex [lnabench::extreme $wide_rows 1 min] 1] / 1e9}] \
         nf_2g44_db    [lindex $nf_rows $center_index 1] \
-        nf_sp_2g44_db [lindex $band_rows $center_index 3] \
+        nf_sp_2g44_db [refer_to_standard [lindex $band_rows $center_index 3] $temp] \
     ]
 }
 
