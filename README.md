@@ -24,12 +24,12 @@ The spiral has a lumped pi model (`lib/spiral_model.tcl`, described in `doc/spir
 
 The 2.4 GHz LNA is a cascode common-source stage with gate and source spirals, a MiM capacitor from gate to source that augments the input device (following section 2 of the FinFET comparative study), a drain spiral with a series MiM as the output L-match, and a Vbe/R bias reference that feeds M1 through a 20 kohm res_xhigh_po. `lna/sizing.tcl` sizes it from two-port Y parameters of the input device under its cascode and writes `lna/sizing.out` and the spiral lists. `lna/lna.spice` is the schematic, `lna/bias.spice` the bias network (chosen by the study in `doc/lna_bias_study.md`), and `lna/benches/` holds the `rf` and `iip3` benches, proved on known circuits in `doc/lna_benches.md`. The layout is not drawn yet, so `signoff/lna.toml` runs every row on the schematic.
 
-The worst figure of each row over the nine binding points on the schematic is listed below, from `signoff run signoff/lna.toml` at commit d876e8c. None of them is signed off until the layout exists and the rows hold after extraction.
+The worst figure of each row over the nine binding points on the schematic is listed below, from `signoff run signoff/lna.toml` at commit b3d8d1c. The noise figure takes the source at 290 K and the circuit at the corner temperature. None of them is signed off until the layout exists and the rows hold after extraction.
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
 | s21 | at least 10 dB | 12.08 dB | ss, 1.62 V |
-| nf | at most 5 dB | 3.66 dB | ss, 1.62 V |
+| nf | at most 5 dB | 3.74 dB | ss, 1.62 V |
 | s11 | at most -10 dB | -18.1 dB | ss, 1.62 V |
 | idd | at most 5 mA | 4.20 mA | ff, 1.98 V |
 | k | at least 1 | 2.37 | ff, 1.62 V |

@@ -50,16 +50,16 @@ The figures are defined in the table below. In-band figures are the worst over 2
 | `idd_ma` | mA | current drawn from the `vdd` source at the operating point |
 | `match_ghz` | GHz | frequency of the lowest S11 over 0.1 to 20 GHz, on the 10 MHz grid |
 | `nf_2g44_db` | dB | NF at 2.44 GHz |
-| `nf_sp_2g44_db` | dB | real part of the `NF` vector of ngspice's `sp` noise analysis at 2.44 GHz |
+| `nf_sp_2g44_db` | dB | real part of the `NF` vector of ngspice's `sp` noise analysis at 2.44 GHz, converted to a 290 K source (section 6) |
 | `rf_ok` | 0 or 1 | 1 when `s21_db` meets the min of the s21 row and `nf_db` the max of the nf row |
 
 ### 2.3 Noise figure
 
-The noise figure is referred to the source resistor's noise at the simulation temperature.
+The noise figure is the standard one, with the source resistor at T0 = 290 K and the circuit at the corner temperature.
 
-F = 1 + e^2 / (4 k T R0)
+F = 1 + e^2 / (4 k T0 R0)
 
-Here e is `inoise_spectrum`, the DUT's own noise referred to the open-circuit voltage of the port 1 source (V per root Hz), k = 1.380649e-23 J/K, T = `SIGNOFF_TEMP` + 273.15 K and R0 = 50 ohm. The load is the noiseless port 2 termination. The bench checks that ngspice ran every analysis at `SIGNOFF_TEMP`. With this definition a matched passive network has F equal to its loss at any temperature, which the pad of section 5 shows at 27 and 85 degC.
+Here e is `inoise_spectrum`, the DUT's own noise at `SIGNOFF_TEMP` referred to the open-circuit voltage of the port 1 source (V per root Hz), k = 1.380649e-23 J/K and R0 = 50 ohm. The load is the noiseless port 2 termination. The bench checks that ngspice ran every analysis at `SIGNOFF_TEMP`. A matched passive network at temperature T has F = 1 + (L - 1) T / T0 for a loss L, so it reads its loss only at 16.85 degC. The 6 dB pad of section 5 is therefore proved at 16.85 degC, and at 27 degC an exact 6.02 dB pad must read 10 log10(1 + 3 x 300.15 / 290) = 6.13 dB.
 
 ### 2.4 rf_ok
 
@@ -92,7 +92,7 @@ Signoff starts each command once for every corner and sample, with `SIGNOFF_HEAD
 
 ## 5. Proofs on known circuits
 
-The stand-ins are in `tests/cases/` and are run by `tests/lna_benches.test` exactly as `signoff` would run the benches, with an empty header for the ideal circuits and the kit's `sky130.lib.spice` section tt with `.temp 27` for the kit stand-in. The stand-ins are listed below.
+The stand-ins are in `tests/cases/` and are run by `tests/lna_benches.test` exactly as `signoff` would run the benches. The ideal circuits get a header that holds `.temp` alone (16.85 degC for the pad and the tuned pad, 27 and 85 degC for the pad's temperature cases) or an empty one, which leaves ngspice at 27 degC. The kit stand-in gets the kit's `sky130.lib.spice` section tt with `.temp 27`. The stand-ins are listed below.
 
 | file | cell | circuit |
 |---|---|---|
@@ -103,25 +103,26 @@ The stand-ins are in `tests/cases/` and are run by `tests/lna_benches.test` exac
 | `lna_cubic.spice` | `lna_cubic`, `lna_linear` | y = 4x - 160x^3 (or 4x) of V(rfin) behind a 50 ohm termination, driving rfout through 50 ohm |
 | `lna_kit_cs.spice` | `lna_kit_cs` | common-source sky130_fd_pr__nfet_01v8 (8 x 5 um, L = 0.15 um) with ideal coupling capacitors |
 
-The series arm of the pad is 37.4 ohm rather than 37.5 ohm, because an exact match gives S11 = 0 and an infinite dB value, which the bench refuses. The expected values are computed in the test from the element values. For the passive stand-ins the S-matrix follows from the Z matrix, and F is the inverse of the available gain from 50 ohm, (1 - \|S22\|^2) / \|S21\|^2. For the cubic source the intercept lies at A^2 = (4/3) \|a1/a3\|, and the compression of the tones by (9/4) a3 A^2 / a1 = -0.9 % is also taken into account. The results below were produced by `tclsh tests/lna_benches.test` at commit ff3453d.
+The series arm of the pad is 37.4 ohm rather than 37.5 ohm, because an exact match gives S11 = 0 and an infinite dB value, which the bench refuses. The expected values are computed in the test from the element values. For the passive stand-ins the S-matrix follows from the Z matrix, and F at 16.85 degC is the inverse of the available gain from 50 ohm, (1 - \|S22\|^2) / \|S21\|^2. For the cubic source the intercept lies at A^2 = (4/3) \|a1/a3\|, and the compression of the tones by (9/4) a3 A^2 / a1 = -0.9 % is also taken into account. The bench column below was read from each bench run on its stand-in with the test's header and `SIGNOFF_TEMP` (`tclsh lna/benches/rf.tcl CELL`, `tclsh lna/benches/iip3.tcl CELL`) at commit b3d8d1c, where `tclsh tests/lna_benches.test` passed all its tests.
 
 | stand-in | figure | expected | bench | tolerance in the test |
 |---|---|---|---|---|
 | `lna_pad` | `s21_db` | -6.0129 (-6.0) | -6.0129 | 0.001 dB (0.05 dB) |
-| `lna_pad` | `nf_db` | 6.0129 (6.0) | 6.0129 | 0.001 dB (0.05 dB) |
+| `lna_pad` at 16.85 degC | `nf_db` | 6.0129 (6.0) | 6.0129 | 0.001 dB (0.05 dB) |
 | `lna_pad` | `k_min` | 2.12167 (2.125) | 2.12167 | 1e-4 (1 %) |
 | `lna_pad` | `s11_db` | -67.036 | -67.036 | 0.01 dB, and below -60 dB |
 | `lna_pad` | `delta_max` | 0.25044 | 0.25044 | 1e-4 |
 | `lna_pad` | `idd_ma` | 1.0000 | 1.00000 | 1e-4 mA |
 | `lna_pad` | `rf_ok` | 0 | 0 | exact |
-| `lna_pad` at 85 degC | `nf_db` | 6.0129 | 6.0129 | 0.001 dB |
+| `lna_pad` at 27 degC | `nf_db` | 6.1253 (6.13 for an exact pad) | 6.1253 | 0.001 dB (0.01 dB) |
+| `lna_pad` at 85 degC | `nf_db` | 6.7175 | 6.7175 | 0.001 dB |
 | `lna_pad_tuned` | `s21_db` at 2.4835 GHz | -7.1318 | -7.1318 | 0.001 dB |
 | `lna_pad_tuned` | `s11_db` at 2.4835 GHz | -6.437 | -6.437 | 0.002 dB |
 | `lna_pad_tuned` | `nf_db` at 2.4835 GHz | 7.0697 | 7.0697 | 0.001 dB |
 | `lna_pad_tuned` | `match_ghz` | 2.440 | 2.440 | exact |
 | `lna_unstable` | `k_min` | 0.98203 | 0.98203 | 1e-4, and below 1 |
 | `lna_stable` | `k_min` | 1.01575 | 1.01575 | 1e-4, and above 1 |
-| `lna_amp` | `s21_db`, `nf_db`, `rf_ok` | at least 10, at most 5, 1 | 12.0657, 3.1471, 1 | exact |
+| `lna_amp` | `s21_db`, `nf_db`, `rf_ok` | at least 10, at most 5, 1 | 12.0657, 3.2248, 1 | exact |
 | `lna_cubic` | `iip3_dbm` | -4.771 (formula), -4.810 (with compression) | -4.811 | 0.5 dB, 0.01 dB |
 | `lna_cubic` | `gain_db` | 5.942 | 5.937 | 0.01 dB |
 | `lna_linear` | `im3_dbc` | below -120 | -140.90 | |
@@ -131,16 +132,17 @@ In `lna_pad_tuned` the S21 at 2.480 GHz is 0.15 dB above that at 2.4835 GHz, so 
 
 ## 6. Noise figure against ngspice's sp noise
 
-ngspice 45 offers a noise figure in its `sp` analysis (`sp ... 1`, vector `NF`), and the rf bench prints it at 2.44 GHz beside its own. The two are compared below at 2.44 GHz, from the runs of section 5.
+ngspice 45 offers a noise figure in its `sp` analysis (`sp ... 1`, vector `NF`), and the rf bench prints it at 2.44 GHz beside its own. That figure refers the source to the simulation temperature. The pad reads 6.0129 dB in it at 16.85, 27 and 85 degC alike, and the sp noise code of the ngspice source (`span.c`) divides the noise correlation matrix by 4 k T of the circuit. The bench therefore converts it to a 290 K source before printing, with F = 1 + (F_sp - 1) T / T0, so that both figures print against the same reference. They are compared below at 2.44 GHz, from the runs of section 5.
 
 | stand-in | `nf_2g44_db` | `nf_sp_2g44_db` | difference |
 |---|---|---|---|
-| `lna_pad` at 27 degC | 6.0129 | 6.0129 | 0.0000 dB |
-| `lna_pad` at 85 degC | 6.0129 | 6.0129 | 0.0000 dB |
-| `lna_amp` | 3.1471 | 3.1471 | 0.0000 dB |
-| `lna_kit_cs` | 14.4383 | 14.1139 | 0.3244 dB |
+| `lna_pad` at 16.85 degC | 6.0129 | 6.0129 | 0.0000 dB |
+| `lna_pad` at 27 degC | 6.1253 | 6.1253 | 0.0000 dB |
+| `lna_pad` at 85 degC | 6.7175 | 6.7175 | 0.0000 dB |
+| `lna_amp` at 27 degC | 3.2248 | 3.2248 | 0.0000 dB |
+| `lna_kit_cs` at 27 degC | 14.5824 | 14.2576 | 0.3248 dB |
 
-The sp noise figure also refers the source noise to the simulation temperature, as the pad at 85 degC shows. On the kit stand-in the sp figure is lower because the sp noise analysis leaves out flicker noise. The difference falls with frequency, from 7.9 dB at 10 MHz to 0.10 dB at 10 GHz, and with the device model's flicker coefficients set to zero (`altermod` of noia, noib and noic) the bench's `.noise` figure reads 14.1139 dB, equal to the sp figure. The bench's own NF, which counts every noise source of the kit models, is the one that is judged.
+On the kit stand-in the sp figure is lower because the sp noise analysis leaves out flicker noise. With the device's flicker coefficients set to zero (`altermod` of noia, noib and noic on its model), the bench's `.noise` density at 2.44 GHz gives 14.2576 dB against the 290 K source, equal to the converted sp figure, and 14.1139 dB against a source at 300.15 K, equal to ngspice's unconverted `NF`. The bench's own NF, which counts every noise source of the kit models, is the one that is judged.
 
 ## 7. Run time
 
