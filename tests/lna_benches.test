@@ -344,6 +344,10 @@ test lna-rf-ok-3 {a missing nf_db fails the rf_ok step} -body {
     rfbench::rf_ok {s21_db 12.0000}
 } -returnCodes error -match glob -result {*rf_ok step failed*nf_db is missing*}
 
+test lna-rf-ok-4 {a line that is no figure of the bench fails the rf_ok step} -body {
+    rfbench::rf_ok {s21_db 12.0000 nf_db 4.0000 foo bar}
+} -returnCodes error -match glob -result {*rf_ok step failed*names no figure of the rf bench: 'foo = bar'*}
+
 # -----------------------------------------------------------------------------
 # rf with the kit's models
 # -----------------------------------------------------------------------------

@@ -44,6 +44,19 @@ test limits-row-7 {a missing row fails} -body {
     limits::row [file join $root signoff primitives.limits.toml] nokit_row
 } -returnCodes error -match glob -result {*has no row named nokit_row*}
 
+foreach {number file key} {
+    8  limits_max_twice.toml          max
+    9  limits_max_twice_reversed.toml max
+    10 limits_min_twice.toml          min
+    11 limits_name_twice.toml         name
+    12 limits_unit_twice.toml         unit
+    13 limits_twice_other_row.toml    max
+} {
+    test limits-row-$number "a row that gives $key twice fails ($file)" -body {
+        limits::row [file join $cases $file] spiral_r
+    } -returnCodes error -match glob -result "*row holds $key twice*"
+}
+
 # -----------------------------------------------------------------------------
 # Judging a list of errors
 # -----------------------------------------------------------------------------

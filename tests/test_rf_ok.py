@@ -44,9 +44,22 @@ def test_limits_of_the_project_copy(s21, nf, expected):
     assert verdict(s21, nf) == expected
 
 
-def test_other_figures_are_ignored():
+def run_file(name, limits=LIMITS):
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), "--limits", str(limits)],
+        input=(CASES / name).read_text(), capture_output=True, text=True, check=False,
+    )
+
+
+def test_other_figures_of_the_bench_are_read():
     result = run([("s11_db", "-12.0"), ("s21_db", "11.0"), ("nf_db", "3.0"), ("k_min", "1.5")])
-    assert result.returncode == 0
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "rf_ok = 1\n"
+
+
+def test_every_figure_of_a_bench_run():
+    result = run_file("lna_rf_figures_good.out")
+    assert result.returncode == 0, result.stderr
     assert result.stdout == "rf_ok = 1\n"
 
 
@@ -91,13 +104,50 @@ def test_figure_given_twice_fails():
     assert "given twice" in result.stderr
 
 
-def test_unparsed_line_fails():
+@pytest.mark.parametrize("text", [
+    "s21_db = 12.0\nnf_db 4.0\n",
+    "s21_db = 12.0\n\nnf_db = 4.0\n",
+    "s21_db = 12.0\nnf_db = 4.0\n# note\n",
+    "s21_db = 12.0 dB\nnf_db = 4.0\n",
+])
+def test_unparsed_line_fails(text):
     result = subprocess.run(
         [sys.executable, str(SCRIPT), "--limits", str(LIMITS)],
-        input="s21_db = 12.0\nnf_db 4.0\n", capture_output=True, text=True, check=False,
+        input=text, capture_output=True, text=True, check=False,
     )
     assert result.returncode != 0
+    assert result.stdout == ""
     assert "not 'name = number'" in result.stderr
+
+
+def test_extra_line_of_a_bench_run_fails():
+    result = run_file("lna_rf_figures_extra.out")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "line 10 names no figure of the rf bench: 'foo = bar'" in result.stderr
+
+
+@pytest.mark.parametrize("name, value", [
+    ("foo", "bar"),
+    ("foo", "1.0"),
+    ("rf_ok", "1"),
+    ("S21_db", "12.0"),
+    ("s21", "12.0"),
+])
+def test_unknown_figure_fails(name, value):
+    result = run([("s21_db", "12.0"), ("nf_db", "4.0"), (name, value)])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "names no figure of the rf bench" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["s11_db", "k_min", "delta_max", "idd_ma", "match_ghz",
+                                  "nf_2g44_db", "nf_sp_2g44_db"])
+@pytest.mark.parametrize("value", ["nan", "inf", "bar", "1.5x", ""])
+def test_other_figure_not_finite_fails(name, value):
+    result = run([("s21_db", "12.0"), ("nf_db", "4.0"), (name, value)])
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 # -----------------------------------------------------------------------------

@@ -6,7 +6,8 @@ namespace eval limits {}
 
 # Returns the min and max of the [[spec]] row NAME as a dict. The reader
 # takes the plain subset that the locked files use and fails on any line of
-# the row that it cannot read, so a garbled file never yields a limit.
+# a row that it cannot read or any key that a row gives twice, so a garbled
+# file never yields a limit.
 proc limits::row {path name} {
     if {![file isfile $path] || ![file readable $path]} {
         error "no readable limits file $path"
@@ -45,6 +46,9 @@ proc limits::row {path name} {
             if {![regexp $number $value]} {
                 error "$path: $key in '$line' is not a number"
             }
+        }
+        if {[dict exists $current $key]} {
+            error "$path: a \[\[spec\]\] row holds $key twice ('$line')"
         }
         dict set current $key $value
     }

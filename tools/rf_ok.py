@@ -17,6 +17,12 @@ CHECKS = (
     ("nf_db", "nf", "max"),
 )
 
+# every figure that the rf bench prints ahead of rf_ok
+FIGURES = (
+    "s21_db", "s11_db", "nf_db", "k_min", "delta_max", "idd_ma",
+    "match_ghz", "nf_2g44_db", "nf_sp_2g44_db",
+)
+
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$")
 
@@ -71,24 +77,24 @@ def read_limits(path):
 
 # A missing or non-finite figure is an error and never rf_ok = 0, because a
 # crashed sample would then pass as one of the misses that mc_yield allows.
+# Every line must be a known figure with a finite value, so a bench that
+# prints something new or garbled fails here rather than being half read.
 def read_figures(text):
     figures = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
         match = LINE.match(line)
         if not match:
             raise RfOkError(f"figure line {number} is not 'name = number': {line.strip()!r}")
         name, value = match.groups()
+        if name not in FIGURES:
+            raise RfOkError(f"figure line {number} names no figure of the rf bench: {line.strip()!r}")
         if name in figures:
             raise RfOkError(f"figure {name} is given twice")
-        figures[name] = value
-    values = {}
+        figures[name] = finite_number(value, f"figure {name}")
     for figure, _, _ in CHECKS:
         if figure not in figures:
             raise RfOkError(f"figure {figure} is missing")
-        values[figure] = finite_number(figures[figure], f"figure {figure}")
-    return values
+    return figures
 
 
 # -----------------------------------------------------------------------------

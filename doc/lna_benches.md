@@ -63,7 +63,7 @@ Here e is `inoise_spectrum`, the DUT's own noise at `SIGNOFF_TEMP` referred to t
 
 ### 2.4 rf_ok
 
-`rf_ok` is computed by `tools/rf_ok.py`, which reads the min of the s21 row and the max of the nf row from `signoff/lna.limits.toml` with tomllib, so the limits stay in the locked table. It is given the printed `s21_db` and `nf_db` lines on stdin and therefore judges the same numbers as `signoff`. A limit value is met when it is reached exactly. The step exits non-zero when either figure is missing, repeated or not finite, when a line is not `name = number`, and when the limits file cannot be read, is not valid TOML, or lacks a row or its bound. The rf bench then exits non-zero, so a crashed sample never reads as `rf_ok = 0`.
+`rf_ok` is computed by `tools/rf_ok.py`, which reads the min of the s21 row and the max of the nf row from `signoff/lna.limits.toml` with tomllib, so the limits stay in the locked table. It is given every printed figure line on stdin and therefore judges the same numbers as `signoff`. A limit value is met when it is reached exactly. The step exits non-zero when `s21_db` or `nf_db` is missing, when a figure is repeated or not finite, when a line (a blank one included) is not `name = number` or names no figure of the rf bench, and when the limits file cannot be read, is not valid TOML, or lacks a row or its bound. The rf bench then exits non-zero, so a crashed sample never reads as `rf_ok = 0`.
 
 ## 3. iip3 testbench
 
@@ -128,7 +128,7 @@ The series arm of the pad is 37.4 ohm rather than 37.5 ohm, because an exact mat
 | `lna_linear` | `im3_dbc` | below -120 | -140.90 | |
 | `lna_kit_cs` | every figure | finite | iip3_dbm = 2.529 | |
 
-In `lna_pad_tuned` the S21 at 2.480 GHz is 0.15 dB above that at 2.4835 GHz, so a sweep that stopped short of the band edge would fail the test. The products of `lna_linear` show the numerical floor of the iip3 bench, 141 dB below the tones. The same file also holds the cases that must fail: a missing netlist, a cell with other ports, a garbled spiral list, a missing, garbled or cut log, a log with an ngspice error, a log of an aborted transient, a noise table written from the wrong plot, a table holding `nan`, a waveform cut short, a band sweep that stops short of its edge, and a header temperature other than `SIGNOFF_TEMP`. The rf_ok step has its own tests in `tests/test_rf_ok.py` (s21 at 9.99 and 10.01 dB, nf at 4.99 and 5.01 dB, a missing or non-finite figure, a garbled limits file, a missing row and a string limit).
+In `lna_pad_tuned` the S21 at 2.480 GHz is 0.15 dB above that at 2.4835 GHz, so a sweep that stopped short of the band edge would fail the test. The products of `lna_linear` show the numerical floor of the iip3 bench, 141 dB below the tones. The same file also holds the cases that must fail: a missing netlist, a cell with other ports, a garbled spiral list, a missing, garbled or cut log, a log with an ngspice error, a log of an aborted transient, a noise table written from the wrong plot, a table holding `nan`, a waveform cut short, a band sweep that stops short of its edge, and a header temperature other than `SIGNOFF_TEMP`. The rf_ok step has its own tests in `tests/test_rf_ok.py` (s21 at 9.99 and 10.01 dB, nf at 4.99 and 5.01 dB, a missing or non-finite figure, an unparsed or unknown line such as `foo = bar`, a garbled limits file, a missing row and a string limit).
 
 ## 6. Noise figure against ngspice's sp noise
 
