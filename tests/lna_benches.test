@@ -50,7 +50,7 @@ set headers [dict create \
 
 # Returns the exit status, stdout, stderr and the figures read from stdout.
 # A stdout line that is not a figure is reported as an error figure.
-proc run_bench {bench cell netlist header {temp 27} {extra {}}} {
+proc run_bench {bench cell netlist header {temp 27} {extra {}} {vdd 1.8}} {
     set names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP
         SIGNOFF_CORNER SIGNOFF_SEED}
     set saved [array get ::env]
@@ -59,7 +59,7 @@ proc run_bench {bench cell netlist header {temp 27} {extra {}}} {
         SIGNOFF_HEADER  [dict get $::headers $header] \
         SIGNOFF_NETLIST $netlist \
         SIGNOFF_DIR     $directory \
-        SIGNOFF_VDD     1.8 \
+        SIGNOFF_VDD     $vdd \
         SIGNOFF_TEMP    $temp \
         SIGNOFF_CORNER  tt \
         SIGNOFF_SEED    1 \
@@ -421,22 +421,22 @@ foreach bench {rf iip3} {
 
 test lna-rf-fail-4 {a missing log fails} -body {
     rfbench::figures [dict get [result rf lna_pad lna_pad.spice] directory] \
-        [file join $scratch nokit.log] 27
+        [file join $scratch nokit.log] 27 0
 } -returnCodes error -match glob -result {no ngspice log*}
 
 test lna-rf-fail-5 {a garbled log fails} -body {
     rfbench::figures [dict get [result rf lna_pad lna_pad.spice] directory] \
-        [case lna_rf_garbled.out] 27
+        [case lna_rf_garbled.out] 27 0
 } -returnCodes error -match glob -result {*'rf_idd'*is not a finite number (0.00l)*}
 
 test lna-rf-fail-6 {a log with an ngspice error fails} -body {
     rfbench::figures [dict get [result rf lna_pad lna_pad.spice] directory] \
-        [case lna_rf_error.out] 27
+        [case lna_rf_error.out] 27 0
 } -returnCodes error -match glob -result {ngspice reported: Error: argument out of range for db*}
 
 test lna-rf-fail-7 {a noise table from the wrong plot fails} -body {
     rfbench::figures [dict get [result rf lna_pad lna_pad.spice] directory] \
-        [case lna_rf_wrong_plot.out] 27
+        [case lna_rf_wrong_plot.out] 27 0
 } -returnCodes error -match glob -result {*not written from the noise spectrum*}
 
 test lna-rf-fail-8 {a table with a non-finite value fails} -body {
@@ -448,22 +448,22 @@ test lna-rf-fail-8 {a table with a non-finite value fails} -body {
     set lines [split [benchkit::read_text $band] \n]
     lset lines 5 [regsub {^(\s*\S+\s+)\S+} [lindex $lines 5] {\1nan}]
     write_file $band [join $lines \n]
-    rfbench::figures $copy [file join $copy rf.log] 27
+    rfbench::figures $copy [file join $copy rf.log] 27 0
 } -returnCodes error -match glob -result {*rf_band.txt line 6 holds 'nan'*}
 
 test lna-iip3-fail-4 {a missing log fails} -body {
     iip3bench::figures [dict get [result iip3 lna_cubic lna_cubic.spice] directory] \
-        [file join $scratch nokit.log]
+        [file join $scratch nokit.log] 0
 } -returnCodes error -match glob -result {no ngspice log*}
 
 test lna-iip3-fail-5 {a log cut short fails} -body {
     iip3bench::figures [dict get [result iip3 lna_cubic lna_cubic.spice] directory] \
-        [case lna_iip3_cut.out]
+        [case lna_iip3_cut.out] 0
 } -returnCodes error -match glob -result {*'iip3_done'*found 0*}
 
 test lna-iip3-fail-6 {an aborted transient fails though the log ends normally} -body {
     iip3bench::figures [dict get [result iip3 lna_cubic lna_cubic.spice] directory] \
-        [case lna_iip3_aborted.out]
+        [case lna_iip3_aborted.out] 0
 } -returnCodes error -match glob -result {ngspice reported: doAnalyses: TRAN:  Timestep too small*}
 
 test lna-iip3-fail-7 {a waveform cut short fails} -body {
@@ -474,7 +474,7 @@ test lna-iip3-fail-7 {a waveform cut short fails} -body {
     set wave [file join $copy iip3_wave.txt]
     set lines [split [string trim [benchkit::read_text $wave]] \n]
     write_file $wave [join [lrange $lines 0 end-100] \n]
-    iip3bench::figures $copy [file join $copy iip3.log]
+    iip3bench::figures $copy [file join $copy iip3.log] 0
 } -returnCodes error -match glob -result {*has 19901 rows, expected 20001}
 
 # -----------------------------------------------------------------------------
@@ -575,6 +575,126 @@ test lna-schematic-nf {own NF of the LNA at tt, 2.44 GHz, against the sp noise f
     set sp  [figure $result nf_sp_2g44_db]
     list [expr {$own > 1.0 && $own < 5.0}] [expr {abs($own - $sp) < 0.25}]
 } {1 1}
+
+# -----------------------------------------------------------------------------
+# Operating point guard
+# -----------------------------------------------------------------------------
+
+foreach bench {rf iip3} {
+    test lna-$bench-bound-1 "$bench: a supply current below zero fails after the ramp too" -body {
+        set run [run_bench $bench lna_backfeed [case lna_bounds.spice] empty]
+        list [dict get $run status] [dict get $run stdout] [dict get $run stderr] \
+            [benchkit::read_text [file join [dict get $run directory] ${bench}_start.log]]
+    } -result [list 1 {} "$bench.tcl: the operating point breaks its bounds after a supply ramp too: the supply current is -9 mA, not above zero" \
+        "op: the supply current is -9 mA, not above zero\nop after a supply ramp: the supply current is -9 mA, not above zero\n"]
+
+    test lna-$bench-bound-2 "$bench: a node a volt above vdd fails and is named" -body {
+        set run [run_bench $bench lna_lifted [case lna_bounds.spice] empty]
+        list [dict get $run status] [dict get $run stdout] [dict get $run stderr]
+    } -result [list 1 {} "$bench.tcl: the operating point breaks its bounds after a supply ramp too: node xdut.lift is at 2.8 V, above 2.5 V"]
+}
+
+# Runs a bench's deck once with the given ramp setting and reads its figures.
+proc run_deck {bench cell netlist header ramp} {
+    set directory [file join $::scratch deck $bench $cell $ramp]
+    file mkdir $directory
+    set dut [lnabench::prepare_netlist [case $netlist] $cell "" $directory]
+    set values [dict create HEADER [dict get $::headers $header] NETLIST $dut \
+        INSTANCE [lnabench::instance [case $netlist] $cell] VDD 1.8 RAMP $ramp]
+    set template [file join $::root lna benches $bench.spice]
+    set deck [benchkit::fill_deck $template [file join $directory $bench.sp] $values]
+    set log [file join $directory $bench.log]
+    benchkit::ngspice $directory $deck $log
+    if {$bench eq "rf"} {
+        return [list [rfbench::figures $directory $log 27 $ramp] [benchkit::read_text $log]]
+    }
+    return [list [iip3bench::figures $directory $log $ramp] [benchkit::read_text $log]]
+}
+
+test lna-rf-ramp-1 {the rf deck's supply ramp gives the kit stand-in the same figures} -body {
+    set plain [result rf lna_kit_cs lna_kit_cs.spice kit]
+    lassign [run_deck rf lna_kit_cs lna_kit_cs.spice kit 1] ramped log
+    list [string match "*Transient op finished successfully*" $log] \
+        {*}[lmap name {s21_db s11_db nf_db k_min} {
+            near [dict get $ramped $name] [figure $plain $name] 0.001
+        }] [near [dict get $ramped idd_ma] [figure $plain idd_ma] 1e-4]
+} -result {1 1 1 1 1 1}
+
+test lna-iip3-ramp-1 {the iip3 deck's supply ramp gives the kit stand-in the same intercept} -body {
+    set plain [result iip3 lna_kit_cs lna_kit_cs.spice kit]
+    lassign [run_deck iip3 lna_kit_cs lna_kit_cs.spice kit 1] ramped log
+    list [string match "*Transient op finished successfully*" $log] \
+        [near [dict get $ramped iip3_dbm] [figure $plain iip3_dbm] 0.01] \
+        [near [dict get $ramped gain_db] [figure $plain gain_db] 0.01]
+} -result {1 1 1}
+
+test lna-rf-ramp-2 {a log with another ramp setting than asked fails} -body {
+    set directory [dict get [result rf lna_pad lna_pad.spice] directory]
+    rfbench::figures $directory [file join $directory rf.log] 27 1
+} -returnCodes error -match glob -result {the deck ran with rf_ramp 0, the bench asked for 1}
+
+# -----------------------------------------------------------------------------
+# A false operating point of the LNA schematic
+# -----------------------------------------------------------------------------
+# Mismatch sample 3 at ss, -40 degC and 1.62 V: ngspice's op converges on a
+# state that draws -67.4 mA with vb1 at -1.363 V. The bench must find the
+# powered-up state instead, and its figures must match a run from the state
+# that an explicit 1 us supply ramp reaches (lna_false_op_ramp.spice), set
+# as nodesets of every node.
+
+dict set headers false_op [write_file [file join $scratch false_op_header.spice] \
+    [string map [list {$PDK_ROOT} $env(PDK_ROOT)] \
+        [benchkit::read_text [case lna_false_op_header.spice]]]]
+
+proc false_op_run {header} {
+    if {![info exists ::false_op($header)]} {
+        set ::false_op($header) [run_bench rf lna [case lna_false_op.spice] $header -40.0 \
+            [list [case lna_false_op_spirals.list]] 1.62]
+    }
+    return $::false_op($header)
+}
+
+# Voltages of the last point of an ASCII rawfile, as .nodeset lines. Nodes
+# inside device models (named with #) are left out.
+proc nodesets {path} {
+    set lines [split [benchkit::read_text $path] \n]
+    regexp -line {^No\. Variables:\s*(\d+)} [join $lines \n] -> count
+    set start [lsearch -exact $lines "Variables:"]
+    set names [lmap line [lrange $lines $start+1 $start+$count] {lindex $line 1}]
+    set values [regexp -all -inline {\S+} [join [lrange $lines [expr {$start + $count + 2}] end] " "]]
+    set last [lrange $values end-[expr {$count - 1}] end]
+    set result {}
+    foreach name $names value $last {
+        if {[string match v(* $name] && ![string match *#* $name]} {
+            lappend result ".nodeset $name=$value"
+        }
+    }
+    return [join $result \n]
+}
+
+test lna-false-op-1 {the false op is found again by a supply ramp, and the bench says so} -body {
+    set run [false_op_run false_op]
+    list [dict get $run status] [dict get $run stderr] \
+        [split [string trim [benchkit::read_text [file join [dict get $run directory] rf_start.log]]] \n]
+} -result {0 {} {{op: the supply current is -67.45 mA, not above zero; node xdut.xbias.xrcas.x0.t2 is at -7.988 V, below -0.7 V (16 more nodes outside)} {op after a supply ramp: every bound held}}}
+
+test lna-false-op-2 {the bench ends on the powered-up state, within 0.1 dB of the ramped run} -body {
+    set run [false_op_run false_op]
+    set directory [file join $scratch ramped]
+    file mkdir $directory
+    set deck [benchkit::fill_deck [case lna_false_op_ramp.spice] [file join $directory ramp.sp] \
+        [dict create HEADER [dict get $headers false_op] \
+            NETLIST [file join [dict get $run directory] dut.spice]]]
+    benchkit::ngspice $directory $deck [file join $directory ramp.log]
+    dict set ::headers ramped [write_file [file join $directory header.spice] \
+        "[benchkit::read_text [dict get $headers false_op]]\n[nodesets [file join $directory ramp_state.raw]]\n"]
+    set reference [false_op_run ramped]
+    set note [benchkit::read_text [file join [dict get $reference directory] rf_start.log]]
+    list $note [figure $run rf_ok] [expr {[figure $run idd_ma] > 3.0 && [figure $run idd_ma] < 3.2}] \
+        {*}[lmap name {s21_db s11_db nf_db} {
+            near [figure $run $name] [figure $reference $name] 0.1
+        }] [near [figure $run idd_ma] [figure $reference idd_ma] 0.01]
+} -result [list "op: every bound held\n" 1 1 1 1 1 1]
 
 file delete -force $scratch
 cleanupTests

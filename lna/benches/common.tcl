@@ -4,6 +4,12 @@
 
 namespace eval lnabench {
     variable ports {rfin rfout vdd vss}
+
+    # No state of the LNA draws more: the reference sets every branch, and
+    # the budget plans 3.7 mA. It is four times that, well clear of the
+    # 4.2 mA read at ff and 1.98 V, so a real state over the 5 mA of the idd
+    # row is still measured and judged there.
+    variable current_max 15e-3
 }
 
 # -----------------------------------------------------------------------------
@@ -101,6 +107,27 @@ proc lnabench::instance {netlist cell} {
         lappend nets [expr {$port eq "vss" ? "0" : $port}]
     }
     return "xdut [join $nets] $cell"
+}
+
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+
+# Bounds of a state that the LNA can reach: a supply current above zero and
+# below current_max, and every node within a diode drop of the rails.
+proc lnabench::op_bounds {vdd} {
+    variable current_max
+    return [dict create supply vsupply current_max $current_max \
+        low 0.0 high $vdd margin 0.7]
+}
+
+# The deck echoes the ramp setting that it ran with, which must be the one
+# that the bench asked for.
+proc lnabench::check_ramp {log tag ramp} {
+    set logged [benchkit::tagged $log $tag]
+    if {$logged != $ramp} {
+        error "the deck ran with $tag $logged, the bench asked for $ramp"
+    }
 }
 
 # -----------------------------------------------------------------------------

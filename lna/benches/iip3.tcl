@@ -8,62 +8,16 @@ package require crescent
 source [file join $root primitives benches common.tcl]
 source [file join $root lna benches common.tcl]
 
+# tones, power, window and step of iip3.spice
 namespace eval iip3bench {
-    variable z0     50
-    variable tone1  2.44e9
-    variable tone2  2.45e9
-    variable pin    -30.0
-    variable settle 10e-9
-    variable window 100e-9
-    variable step   5e-12
-}
-
-# -----------------------------------------------------------------------------
-# Deck
-# -----------------------------------------------------------------------------
-
-# The 100 ns window holds 244 and 245 periods of the tones and 243 and 246
-# of the products, so all four fall on exact bins. The time step is capped
-# at the sample step, and linearize puts the samples on a uniform grid.
-# reltol and vntol are tightened because at the default reltol of 1e-3 the
-# Newton error of the tones reaches the products, 50 dB below them.
-proc iip3bench::write_deck {path header netlist instance vdd} {
-    variable z0
-    variable tone1
-    variable tone2
-    variable pin
-    variable settle
-    variable window
-    variable step
-    set amplitude [format %.9g [expr {sqrt(8.0 * $z0 * 1e-3 * pow(10.0, $pin / 10.0))}]]
-    set stop [format %.9g [expr {$settle + $window}]]
-    set channel [open $path w]
-    puts $channel "* LNA two-tone testbench"
-    puts $channel ".include \"$header\""
-    puts $channel ".include \"$netlist\""
-    puts $channel ""
-    puts $channel $instance
-    puts $channel "vsupply vdd    0      dc $vdd"
-    puts $channel "vtone1  tone   0      dc 0 sin(0 $amplitude $tone1)"
-    puts $channel "vtone2  source tone   dc 0 sin(0 $amplitude $tone2)"
-    puts $channel "rsource source rfin   $z0"
-    puts $channel "rload   rfout  0      $z0"
-    puts $channel ".options reltol=1e-5 vntol=1e-9"
-    puts $channel ""
-    puts $channel ".control"
-    puts $channel "set num_threads=1"
-    puts $channel "set wr_singlescale"
-    puts $channel "set wr_vecnames"
-    puts $channel "option numdgt=12"
-    puts $channel "tran $step $stop $settle $step"
-    puts $channel "linearize v(rfout)"
-    puts $channel "let vload = v(rfout)"
-    puts $channel "wrdata iip3_wave.txt vload"
-    puts $channel "echo \"iip3_done 1\""
-    puts $channel "quit"
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
+    variable template [file join $::root lna benches iip3.spice]
+    variable z0       50
+    variable tone1    2.44e9
+    variable tone2    2.45e9
+    variable pin      -30.0
+    variable settle   10e-9
+    variable window   100e-9
+    variable step     5e-12
 }
 
 # -----------------------------------------------------------------------------
@@ -95,7 +49,7 @@ proc iip3bench::dbm {amplitude} {
 # The figures from the load waveform: each tone's and product's power at
 # the load, and the intercept from the mean tone power and the stronger of
 # the two products.
-proc iip3bench::figures {directory log} {
+proc iip3bench::figures {directory log ramp} {
     variable tone1
     variable tone2
     variable pin
@@ -108,6 +62,7 @@ proc iip3bench::figures {directory log} {
     }
     benchkit::tagged $log iip3_done
     lnabench::check_aborted $log
+    lnabench::check_ramp $log iip3_ramp $ramp
     set count [expr {round($window / $step)}]
     set rows [lnabench::read_table [file join $directory iip3_wave.txt] {vload} [expr {$count + 1}]]
     lnabench::check_scale $rows $settle [expr {$settle + $window}] [expr {$count + 1}] "the load waveform"
@@ -141,6 +96,7 @@ proc iip3bench::figures {directory log} {
 # -----------------------------------------------------------------------------
 
 proc iip3bench::main {arguments} {
+    variable template
     lassign [lnabench::arguments iip3.tcl $arguments] cell spirals
     set header    [file normalize [benchkit::input_file SIGNOFF_HEADER]]
     set netlist   [file normalize [benchkit::input_file SIGNOFF_NETLIST]]
@@ -156,11 +112,12 @@ proc iip3bench::main {arguments} {
 
     set deck [file join $directory iip3.sp]
     set log  [file join $directory iip3.log]
-    file delete $log [file join $directory iip3_wave.txt]
-    write_deck $deck $header $dut $instance $vdd
-    benchkit::ngspice $directory $deck $log
+    file delete [file join $directory iip3_wave.txt]
+    set values [dict create HEADER $header NETLIST $dut INSTANCE $instance VDD $vdd]
+    set ramp [benchkit::run_powered $directory $template $deck $log iip3_op.raw \
+        $values [lnabench::op_bounds $vdd]]
 
-    set values [figures $directory $log]
+    set values [figures $directory $log $ramp]
     return [list \
         iip3_dbm [format %.3f [dict get $values iip3_dbm]] \
         gain_db  [format %.3f [dict get $values gain_db]]  \

@@ -8,73 +8,16 @@ package require crescent
 source [file join $root primitives benches common.tcl]
 source [file join $root lna benches common.tcl]
 
+# wide and band sweeps as in rf.spice
 namespace eval rfbench {
     variable root      $::root
+    variable template  [file join $::root lna benches rf.spice]
     variable z0        50
     variable wide      {1e8    2e10     1991}
     variable band      {2.4e9  2.4835e9 168}
     variable center    2.44e9
     variable boltzmann 1.380649e-23
     variable reference 290.0
-}
-
-# -----------------------------------------------------------------------------
-# Deck
-# -----------------------------------------------------------------------------
-
-# The port sources terminate rfin and rfout in z0 in every analysis and are
-# noiseless in .noise, so inoise_spectrum is the DUT's own noise referred to
-# the open-circuit source voltage. The band sweep steps 0.5 MHz, the only
-# step that holds both band edges and 2.44 GHz.
-proc rfbench::write_deck {path header netlist instance vdd} {
-    variable z0
-    variable wide
-    variable band
-    lassign $wide wide_start wide_stop wide_count
-    lassign $band band_start band_stop band_count
-    set channel [open $path w]
-    puts $channel "* LNA rf testbench"
-    puts $channel ".include \"$header\""
-    puts $channel ".include \"$netlist\""
-    puts $channel ""
-    puts $channel $instance
-    puts $channel "vsupply vdd   0 dc $vdd"
-    puts $channel "vin     rfin  0 dc 0 ac 1 portnum 1 z0 $z0"
-    puts $channel "vout    rfout 0 dc 0 ac 0 portnum 2 z0 $z0"
-    puts $channel ""
-    puts $channel ".control"
-    puts $channel "set num_threads=1"
-    puts $channel "set wr_singlescale"
-    puts $channel "set wr_vecnames"
-    puts $channel "option numdgt=12"
-    puts $channel ""
-    puts $channel "op"
-    puts $channel "let idd = -i(vsupply)"
-    puts $channel "echo \"rf_idd \$&idd\""
-    puts $channel ""
-    puts $channel "sp lin $wide_count $wide_start $wide_stop"
-    puts $channel "let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1"
-    puts $channel "let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2 * mag(S_1_2 * S_2_1))"
-    puts $channel "let s11_db = db(S_1_1)"
-    puts $channel "let delta_mag = mag(delta)"
-    puts $channel "wrdata rf_wide.txt s11_db k delta_mag"
-    puts $channel ""
-    puts $channel "sp lin $band_count $band_start $band_stop 1"
-    puts $channel "let s21_db = db(S_2_1)"
-    puts $channel "let s11_db = db(S_1_1)"
-    puts $channel "let nf_sp_db = real(NF)"
-    puts $channel "wrdata rf_band.txt s21_db s11_db nf_sp_db"
-    puts $channel ""
-    puts $channel "noise v(rfout) vin lin $band_count $band_start $band_stop"
-    puts $channel "setplot previous"
-    puts $channel "echo \"rf_noise_plot \$curplotname\""
-    puts $channel "wrdata rf_noise.txt inoise_spectrum"
-    puts $channel ""
-    puts $channel "echo \"rf_done 1\""
-    puts $channel "quit"
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
 }
 
 # -----------------------------------------------------------------------------
@@ -103,7 +46,7 @@ proc rfbench::refer_to_standard {nf_db temp} {
 }
 
 # The figures of one run from its folder, as a name and value list.
-proc rfbench::figures {directory log temp} {
+proc rfbench::figures {directory log temp ramp} {
     variable wide
     variable band
     variable center
@@ -116,6 +59,7 @@ proc rfbench::figures {directory log temp} {
     check_log_plot $log
     lnabench::check_temperature $log $temp
     set idd [benchkit::tagged $log rf_idd]
+    lnabench::check_ramp $log rf_ramp $ramp
 
     lassign $wide wide_start wide_stop wide_count
     lassign $band band_start band_stop band_count
@@ -201,6 +145,7 @@ proc rfbench::rf_ok {figures} {
 # -----------------------------------------------------------------------------
 
 proc rfbench::main {arguments} {
+    variable template
     lassign [lnabench::arguments rf.tcl $arguments] cell spirals
     set header    [file normalize [benchkit::input_file SIGNOFF_HEADER]]
     set netlist   [file normalize [benchkit::input_file SIGNOFF_NETLIST]]
@@ -219,11 +164,12 @@ proc rfbench::main {arguments} {
 
     set deck [file join $directory rf.sp]
     set log  [file join $directory rf.log]
-    file delete $log {*}[glob -nocomplain -directory $directory rf_*.txt]
-    write_deck $deck $header $dut $instance $vdd
-    benchkit::ngspice $directory $deck $log
+    file delete {*}[glob -nocomplain -directory $directory rf_*.txt]
+    set values [dict create HEADER $header NETLIST $dut INSTANCE $instance VDD $vdd]
+    set ramp [benchkit::run_powered $directory $template $deck $log rf_op.raw \
+        $values [lnabench::op_bounds $vdd]]
 
-    set figures [format_figures [figures $directory $log $temp]]
+    set figures [format_figures [figures $directory $log $temp $ramp]]
     dict set figures rf_ok [rf_ok $figures]
     return $figures
 }
