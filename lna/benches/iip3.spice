@@ -30,10 +30,10 @@ set filetype=ascii
 option numdgt=12
 
 * Operating point
-* With ramp set, the op and the transient's start come from a transient in
-* which the sources rise from zero over 1 us and settle until 5 us. The
-* op is checked with gear integration, and the two-tone transient goes back
-* to the default trapezoidal rule.
+* With ramp set, the op and the start of the transient come from a
+* transient in which the sources rise from zero over 1 us and settle until
+* 5 us. The op that the bench reads is found with gear integration as in
+* rf.spice, and the two-tone transient goes back to the trapezoidal rule.
 let ramp = @RAMP@
 if ramp > 0
   option method=gear

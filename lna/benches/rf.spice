@@ -24,9 +24,9 @@ option numdgt=12
 
 * Operating point
 * With ramp set, every analysis takes its op from a transient in which the
-* sources rise from zero over 1 us and settle until 5 us. Gear integration
-* keeps the trapezoidal ringing of the large MiM capacitors out of the
-* settled branch currents, which otherwise move idd by about 1 %.
+* sources rise from zero over 1 us and settle until 5 us. It runs with gear
+* integration, because under the trapezoidal rule the settled supply
+* current moved by about 1 % with the length of the transient.
 let ramp = @RAMP@
 if ramp > 0
   option method=gear
