@@ -145,6 +145,7 @@ test guard-bound-11 {bounds without a margin fail} -body {
 proc powered {name plain ramp} {
     set directory [file join $::scratch $name]
     file mkdir $directory
+    close [open [file join $directory guard_table.txt] w]
     set settings [lmap setting [list $plain $ramp] {
         lassign $setting op status
         list [expr {$op eq "none" ? "none" : [case $op]}] $status
@@ -152,7 +153,7 @@ proc powered {name plain ramp} {
     set ::env(CRESCENT_NGSPICE) [list [info nameofexecutable] [case guard_fake_ngspice.tcl] {*}$settings]
     set status [catch {
         benchkit::run_powered $directory $::template [file join $directory guard.sp] \
-            [file join $directory guard.log] guard_op.raw {HEADER h.spice VDD 1.8} $::bounds
+            [file join $directory guard.log] guard_op.raw {guard_table.txt} {HEADER h.spice VDD 1.8} $::bounds
     } result]
     unset ::env(CRESCENT_NGSPICE)
     set note [file join $directory guard_start.log]
@@ -195,6 +196,11 @@ test guard-run-7 {a failed ramp run fails} -body {
 test guard-run-8 {a garbled op fails} -body {
     lrange [powered garbled {op_garbled.out 0} {op_kit_cs.out 0}] 0 1
 } -match glob -result {1 {*'nan', which is not a finite number}}
+
+test guard-run-9 {a result left in the folder is deleted before the runs} -body {
+    powered stale {op_negative_current.out 0} {op_kit_cs.out 0}
+    file exists [file join $scratch stale guard_table.txt]
+} -result 0
 
 file delete -force $scratch
 cleanupTests

@@ -112,9 +112,8 @@ proc iip3bench::main {arguments} {
 
     set deck [file join $directory iip3.sp]
     set log  [file join $directory iip3.log]
-    file delete [file join $directory iip3_wave.txt]
     set values [dict create HEADER $header NETLIST $dut INSTANCE $instance VDD $vdd]
-    set ramp [benchkit::run_powered $directory $template $deck $log iip3_op.raw \
+    set ramp [benchkit::run_powered $directory $template $deck $log iip3_op.raw {iip3_wave.txt} \
         $values [lnabench::op_bounds $vdd]]
 
     set values [figures $directory $log $ramp]

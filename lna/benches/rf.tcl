@@ -164,9 +164,9 @@ proc rfbench::main {arguments} {
 
     set deck [file join $directory rf.sp]
     set log  [file join $directory rf.log]
-    file delete {*}[glob -nocomplain -directory $directory rf_*.txt]
+    set tables {rf_wide.txt rf_band.txt rf_noise.txt}
     set values [dict create HEADER $header NETLIST $dut INSTANCE $instance VDD $vdd]
-    set ramp [benchkit::run_powered $directory $template $deck $log rf_op.raw \
+    set ramp [benchkit::run_powered $directory $template $deck $log rf_op.raw $tables \
         $values [lnabench::op_bounds $vdd]]
 
     set figures [format_figures [figures $directory $log $temp $ramp]]

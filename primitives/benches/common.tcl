@@ -267,8 +267,10 @@ proc benchkit::op_faults {op bounds} {
 # reaches (a mismatch sample of the LNA at ss and -40 degC drew -67 mA),
 # and a failed first run that left such an op behind is run again too.
 # The outcome goes to NAME_start.log and the first ngspice log is kept as
-# NAME_plain.log. Returns the RAMP of the run whose results stand.
-proc benchkit::run_powered {directory template deck log op_file values bounds} {
+# NAME_plain.log. The files named in outputs are deleted before each run, so
+# that no result of the first run can stand in for the second. Returns the
+# RAMP of the run whose results stand.
+proc benchkit::run_powered {directory template deck log op_file outputs values bounds} {
     set base [file rootname $log]
     set note [string cat $base _start.log]
     set plain [string cat $base _plain.log]
@@ -279,7 +281,7 @@ proc benchkit::run_powered {directory template deck log op_file values bounds} {
     foreach ramp {0 1} {
         dict set values RAMP $ramp
         fill_deck $template $deck $values
-        file delete $log $op_path
+        file delete $log $op_path {*}[lmap name $outputs {file join $directory $name}]
         set status [catch {ngspice $directory $deck $log} message options]
         if {$status && ($ramp || ![file isfile $op_path])} {
             return -options $options $message
