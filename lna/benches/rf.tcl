@@ -8,89 +8,45 @@ package require crescent_netlist
 source [file join $root primitives benches common.tcl]
 source [file join $root lna benches common.tcl]
 
+# wide and band sweeps as in rf.spice
 namespace eval rfbench {
     variable root      $::root
+    variable template  [file join $::root lna benches rf.spice]
     variable z0        50
     variable wide      {1e8    2e10     1991}
     variable band      {2.4e9  2.4835e9 168}
     variable center    2.44e9
     variable boltzmann 1.380649e-23
-}
-
-# -----------------------------------------------------------------------------
-# Deck
-# -----------------------------------------------------------------------------
-
-# The port sources terminate rfin and rfout in z0 in every analysis and are
-# noiseless in .noise, so inoise_spectrum is the DUT's own noise referred to
-# the open-circuit source voltage. The band sweep steps 0.5 MHz, the only
-# step that holds both band edges and 2.44 GHz.
-proc rfbench::write_deck {path header netlist instance vdd} {
-    variable z0
-    variable wide
-    variable band
-    lassign $wide wide_start wide_stop wide_count
-    lassign $band band_start band_stop band_count
-    set channel [open $path w]
-    puts $channel "* LNA rf testbench"
-    puts $channel ".include \"$header\""
-    puts $channel ".include \"$netlist\""
-    puts $channel ""
-    puts $channel $instance
-    puts $channel "vsupply vdd   0 dc $vdd"
-    puts $channel "vin     rfin  0 dc 0 ac 1 portnum 1 z0 $z0"
-    puts $channel "vout    rfout 0 dc 0 ac 0 portnum 2 z0 $z0"
-    puts $channel ""
-    puts $channel ".control"
-    puts $channel "set num_threads=1"
-    puts $channel "set wr_singlescale"
-    puts $channel "set wr_vecnames"
-    puts $channel "option numdgt=12"
-    puts $channel ""
-    puts $channel "op"
-    puts $channel "let idd = -i(vsupply)"
-    puts $channel "echo \"rf_idd \$&idd\""
-    puts $channel ""
-    puts $channel "sp lin $wide_count $wide_start $wide_stop"
-    puts $channel "let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1"
-    puts $channel "let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2 * mag(S_1_2 * S_2_1))"
-    puts $channel "let s11_db = db(S_1_1)"
-    puts $channel "let delta_mag = mag(delta)"
-    puts $channel "wrdata rf_wide.txt s11_db k delta_mag"
-    puts $channel ""
-    puts $channel "sp lin $band_count $band_start $band_stop 1"
-    puts $channel "let s21_db = db(S_2_1)"
-    puts $channel "let s11_db = db(S_1_1)"
-    puts $channel "let nf_sp_db = real(NF)"
-    puts $channel "wrdata rf_band.txt s21_db s11_db nf_sp_db"
-    puts $channel ""
-    puts $channel "noise v(rfout) vin lin $band_count $band_start $band_stop"
-    puts $channel "setplot previous"
-    puts $channel "echo \"rf_noise_plot \$curplotname\""
-    puts $channel "wrdata rf_noise.txt inoise_spectrum"
-    puts $channel ""
-    puts $channel "echo \"rf_done 1\""
-    puts $channel "quit"
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
+    variable reference 290.0
 }
 
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
 
-# Noise figure in dB from the input-referred noise density (V/sqrt(Hz)),
-# against the source resistor's noise at the simulation temperature.
-proc rfbench::noise_figure {inoise temp} {
+# Noise figure in dB from the input-referred noise density (V/sqrt(Hz)).
+# The source is taken at the standard 290 K, while the circuit's own noise
+# comes from the corner temperature.
+proc rfbench::noise_figure {inoise} {
     variable boltzmann
+    variable reference
     variable z0
-    set source [expr {4.0 * $boltzmann * ($temp + 273.15) * $z0}]
+    set source [expr {4.0 * $boltzmann * $reference * $z0}]
     return [expr {10.0 * log10(1.0 + $inoise * $inoise / $source)}]
 }
 
+# ngspice's sp noise figure refers the source to the simulation temperature
+# (it scales the noise correlation matrix by 4 k T of the circuit), so it is
+# converted to the 290 K source here and compared like with like. F - 1 is
+# the added noise over k T of the source, hence the factor T / 290 K.
+proc rfbench::refer_to_standard {nf_db temp} {
+    variable reference
+    set excess [expr {pow(10.0, $nf_db / 10.0) - 1.0}]
+    return [expr {10.0 * log10(1.0 + $excess * ($temp + 273.15) / $reference)}]
+}
+
 # The figures of one run from its folder, as a name and value list.
-proc rfbench::figures {directory log temp} {
+proc rfbench::figures {directory log temp ramp} {
     variable wide
     variable band
     variable center
@@ -103,6 +59,7 @@ proc rfbench::figures {directory log temp} {
     check_log_plot $log
     lnabench::check_temperature $log $temp
     set idd [benchkit::tagged $log rf_idd]
+    lnabench::check_ramp $log rf_ramp $ramp
 
     lassign $wide wide_start wide_stop wide_count
     lassign $band band_start band_stop band_count
@@ -117,7 +74,7 @@ proc rfbench::figures {directory log temp} {
     lnabench::check_scale $noise_rows $band_start $band_stop $band_count "the noise sweep"
 
     set nf_rows [lmap row $noise_rows {
-        list [lindex $row 0] [noise_figure [lindex $row 1] $temp]
+        list [lindex $row 0] [noise_figure [lindex $row 1]]
     }]
     set step [expr {($band_stop - $band_start) / ($band_count - 1.0)}]
     set center_index [expr {round(($center - $band_start) / $step)}]
@@ -131,7 +88,7 @@ proc rfbench::figures {directory log temp} {
         idd_ma        [expr {$idd * 1e3}] \
         match_ghz     [expr {[lindex [lnabench::extreme $wide_rows 1 min] 1] / 1e9}] \
         nf_2g44_db    [lindex $nf_rows $center_index 1] \
-        nf_sp_2g44_db [lindex $band_rows $center_index 3] \
+        nf_sp_2g44_db [refer_to_standard [lindex $band_rows $center_index 3] $temp] \
     ]
 }
 
@@ -188,6 +145,7 @@ proc rfbench::rf_ok {figures} {
 # -----------------------------------------------------------------------------
 
 proc rfbench::main {arguments} {
+    variable template
     lassign [lnabench::arguments rf.tcl $arguments] cell spirals
     set header    [file normalize [benchkit::input_file SIGNOFF_HEADER]]
     set netlist   [file normalize [benchkit::input_file SIGNOFF_NETLIST]]
@@ -206,11 +164,12 @@ proc rfbench::main {arguments} {
 
     set deck [file join $directory rf.sp]
     set log  [file join $directory rf.log]
-    file delete $log {*}[glob -nocomplain -directory $directory rf_*.txt]
-    write_deck $deck $header $dut $instance $vdd
-    benchkit::ngspice $directory $deck $log
+    set tables {rf_wide.txt rf_band.txt rf_noise.txt}
+    set values [dict create HEADER $header NETLIST $dut INSTANCE $instance VDD $vdd]
+    set ramp [benchkit::run_powered $directory $template $deck $log rf_op.raw $tables \
+        $values [lnabench::op_bounds $vdd]]
 
-    set figures [format_figures [figures $directory $log $temp]]
+    set figures [format_figures [figures $directory $log $temp $ramp]]
     dict set figures rf_ok [rf_ok $figures]
     return $figures
 }
