@@ -15,17 +15,22 @@ source [file join $crescent::libdir tech_sky130.tcl]
 # -----------------------------------------------------------------------------
 
 proc crescent::params {primitive overrides} {
-    set parameters [${primitive}_defaults]
+    return [merge_settings $primitive parameter [${primitive}_defaults] $overrides]
+}
+
+# Defaults with the overrides of a caller, each of which must name a key
+# that the defaults hold.
+proc crescent::merge_settings {owner kind defaults overrides} {
     if {[llength $overrides] % 2} {
-        error "crescent: $primitive parameters must be name value pairs"
+        error "crescent: $owner ${kind}s must be name value pairs"
     }
     dict for {key value} $overrides {
-        if {![dict exists $parameters $key]} {
-            error "crescent: $primitive has no parameter '$key'"
+        if {![dict exists $defaults $key]} {
+            error "crescent: $owner has no $kind '$key'"
         }
-        dict set parameters $key $value
+        dict set defaults $key $value
     }
-    return $parameters
+    return $defaults
 }
 
 # Numbers must be plain decimals and counts plain digits, because Tcl's

@@ -46,15 +46,7 @@ proc crescent::diff_pair_check {parameters} {
 # The most fingers a device (a multiple of 4) whose row of 2 nf fingers
 # keeps its centre within the latch-up reach of the end taps.
 proc crescent::diff_pair_max_fingers {parameters} {
-    set limit [tech::rule latchup_reach]
-    set count 0
-    while 1 {
-        dict set parameters nf [expr {$count + 4}]
-        if {[mos_tap_distance [diff_pair_geometry $parameters]] > $limit} {
-            return $count
-        }
-        incr count 4
-    }
+    return [reach_fingers diff_pair_geometry $parameters 4]
 }
 
 proc crescent::diff_pair_name {parameters} {

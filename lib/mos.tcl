@@ -57,14 +57,20 @@ proc crescent::mos_check {parameters} {
 # The most fingers whose row centre lies within the latch-up reach of taps
 # at the row ends, whether the row draws them or not.
 proc crescent::mos_max_fingers {parameters} {
+    return [reach_fingers mos_geometry $parameters 1]
+}
+
+# The largest finger count, in steps of step, whose row drawn by geometry
+# keeps its centre within the latch-up reach of its end taps.
+proc crescent::reach_fingers {geometry parameters step} {
     set limit [tech::rule latchup_reach]
     set count 0
     while 1 {
-        dict set parameters nf [expr {$count + 1}]
-        if {[mos_tap_distance [mos_geometry $parameters]] > $limit} {
+        dict set parameters nf [expr {$count + $step}]
+        if {[mos_tap_distance [$geometry $parameters]] > $limit} {
             return $count
         }
-        incr count
+        incr count $step
     }
 }
 

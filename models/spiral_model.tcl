@@ -658,15 +658,7 @@ proc crescent::spiral_for {target max_diameter {options {}}} {
         temp       27            \
         section    tt            \
     ]
-    if {[llength $options] % 2} {
-        error "crescent: spiral_for options must be name value pairs"
-    }
-    dict for {key value} $options {
-        if {![dict exists $settings $key]} {
-            error "crescent: spiral_for has no option '$key'"
-        }
-        dict set settings $key $value
-    }
+    set settings [merge_settings spiral_for option $settings $options]
     dict with settings {}
 
     if {![string is double -strict $target] || !($target > 0) || $target > 1e-6} {

@@ -292,15 +292,7 @@ proc crescent::xres_serpentine_for {target width {options {}}} {
         temp         27           \
         section      tt           \
     ]
-    if {[llength $options] % 2} {
-        error "crescent: xres_serpentine_for options must be name value pairs"
-    }
-    dict for {key value} $options {
-        if {![dict exists $settings $key]} {
-            error "crescent: xres_serpentine_for has no option '$key'"
-        }
-        dict set settings $key $value
-    }
+    set settings [merge_settings xres_serpentine_for option $settings $options]
     dict with settings {}
 
     if {![string is double -strict $target] || !($target > 0) || $target > 1e9} {
