@@ -13,12 +13,21 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p build/home)
 endif
 
+# KLayout's Python module comes with $PYTHON_EXE; python3 stands in when
+# it is unset, as under env -i.
+ifeq ($(strip $(PYTHON_EXE)),)
+export PYTHON_EXE := python3
+endif
+
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH   := tclsh
 CONFIGS := primitives lna
 LIBRARY := $(wildcard lib/*.tcl)
 
-.PHONY: all build layouts check-tests check-spiral signoff test clean
+# guard rings: top cell of build/gds/TOP.gds, device, ring net
+RINGS   := crescent_ring_crescent_mos_n_w5_nf8_l0p15,cell:crescent_mos_n_w5_nf8_l0p15,B
+
+.PHONY: all build layouts check-tests check-spiral check-rings signoff test clean
 
 all: build signoff
 
@@ -44,6 +53,13 @@ check-tests: build
 check-spiral: build
 	$(TCLSH) tools/spiral_r_check.tcl $$(grep '^crescent_spiral_' build/primitives.cells)
 
+check-rings: build
+	@for ring in $(RINGS); do \
+	    set -- $$(echo $$ring | tr , ' '); \
+	    echo "== ring of $$2 in $$1"; \
+	    $(PYTHON_EXE) tools/ring_check.py build/gds/$$1.gds $$1 --device $$2 --net $$3 || exit 1; \
+	done
+
 # -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
@@ -53,7 +69,7 @@ signoff: build
 	    signoff run signoff/$$config.toml || exit 1; \
 	done
 
-test: check-tests check-spiral signoff
+test: check-tests check-spiral check-rings signoff
 
 clean:
 	rm -rf build
