@@ -68,7 +68,7 @@ The tools come with the machine image, and `PDK_ROOT` must hold sky130A.
 | Magic 8.3 | layout, GDS, extraction |
 | netgen | LVS, run by `signoff` |
 | ngspice 45 | benches, with `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
-| KLayout | the kit's DRC deck, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff`, and the guard-ring check through its Python module in `$PYTHON_EXE` |
 | Tcl 8.6 with tcllib | library, benches and tests (tcltest) |
 | python3 (3.11 or newer, for tomllib) with pytest | own checks on numbers, and their tests |
 | `signoff` | the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
@@ -78,13 +78,29 @@ Two commands do all the work on a fresh machine.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and GDS from source and runs `signoff run` on every configuration |
-| `make test` | builds, runs the own tests (`tclsh tests/all.tcl`) and `make check-spiral`, and then `signoff run` on every configuration |
+| `make test` | builds, runs the own tests (`tclsh tests/all.tcl`), `make check-spiral` and `make check-rings`, and then `signoff run` on every configuration |
 
-`.ci/run` runs `make test` and prints `signoff/pending`. Magic 8.3 crashes when HOME is unset, so the Makefile gives it the scratch folder `build/home` in that case, and the test runner reports a Magic run that ends on a signal as a crash.
+`.ci/run` runs `make test` and prints `signoff/pending`. Magic 8.3 crashes when HOME is unset, so the Makefile gives it the scratch folder `build/home` in that case, and the test runner reports a Magic run that ends on a signal as a crash. The Makefile also sets `PYTHON_EXE` to `python3` when it is unset, as under `env -i`, and the ring check's tests run the check with `$PYTHON_EXE`.
 
 ## 5. Sign-off
 
 Each design has a configuration `signoff/NAME.toml` that includes the locked specification `signoff/NAME.limits.toml`, copied unchanged. `signoff run` runs the kit's DRC decks, LVS, extraction and the benches on the extracted netlists. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
+
+Extraction cannot see a guard ring, so `tools/ring_check.py` checks it on the built GDS. The device is named by the cell that the layout places (`--device cell:NAME`, every placement of it), by Magic's instance name (`instance:NAME`) or by a label on its diffusion (`label:NAME`), and `--device` may be given more than once. The ring holds when the device's diffusion lies wholly inside the hole of one loop of p+ tap (tap under psdm) and the following hold:
+
+- The li1 and the met1 over the tap are unbroken loops, and they overlap each other all the way round.
+- Every side of the hole has licon from tap to li1 and mcon from li1 to met1.
+- The ring's net carries the `--net` label in the top cell, and no other top-cell label.
+
+A layer that does not close counts one gap for each piece that it leaves along the loop. The layer numbers are those of the kit's KLayout LVS deck (`libs.tech/klayout/lvs/sky130.lvs`). The check prints the figures below, and its exit status is 0 for a closed ring, 1 for ring_closed = 0 and 2 for a file, cell, device or net that it cannot find or read.
+
+| figure | meaning |
+|---|---|
+| `ring_gaps` | gaps in the tap, li1 and met1 loops, a loop where li1 and met1 miss each other, and sides without licon or mcon |
+| `ring_enclosed` | device pieces (placements, or labelled diffusion polygons) wholly inside the hole |
+| `ring_closed` | 1 when the ring holds, else 0 |
+
+`make check-rings` runs the check on every entry of `RINGS` in the Makefile. So far that is the primitives' ring cell, `crescent_ring_crescent_mos_n_w5_nf8_l0p15` around `crescent_mos_n_w5_nf8_l0p15` on net B.
 
 ## 6. Sign-off exceptions
 
