@@ -18,7 +18,7 @@ TCLSH   := tclsh
 CONFIGS := primitives lna
 LIBRARY := $(wildcard lib/*.tcl)
 
-.PHONY: all build layouts check-tests check-spiral signoff test clean
+.PHONY: all build layouts check-tests check-spiral pex signoff test clean
 
 all: build signoff
 
@@ -43,6 +43,24 @@ check-tests: build
 # Stands in for the spiral_r row, which Magic's extraction cannot hold.
 check-spiral: build
 	$(TCLSH) tools/spiral_r_check.tcl $$(grep '^crescent_spiral_' build/primitives.cells)
+
+# -----------------------------------------------------------------------------
+# Own R and C extraction
+# -----------------------------------------------------------------------------
+# build/pex/CELL.spice and CELL.spirals from build/gds/CELL.gds. The sizing
+# file gives the spirals that the layout must hold, and the schematic the
+# port order.
+
+PEX_TOOL          := tools/pex.tcl tools/pex_magic.tcl netlist/pex.tcl models/spiral_model.tcl
+PEX_SPIRALS_lna   := lna/sizing.out
+PEX_SCHEMATIC_lna := lna/lna.spice
+
+pex: build/pex/lna.spice
+
+.SECONDEXPANSION:
+build/pex/%.spice: build/gds/%.gds $(PEX_TOOL) $(LIBRARY) $$(PEX_SPIRALS_$$*) $$(PEX_SCHEMATIC_$$*)
+	$(TCLSH) tools/pex.tcl --gds $< --cell $* --spirals $(PEX_SPIRALS_$*) \
+	    --schematic $(PEX_SCHEMATIC_$*) --out $@
 
 # -----------------------------------------------------------------------------
 # Sign-off
