@@ -39,26 +39,35 @@ proc crescent::pex_read_file {path what} {
 
 # A number of a SPICE value field, or an error that names the line.
 proc crescent::pex_value {text where} {
-    set value [spice_number $text]
+    # plain numbers and fF, the forms of ext2spice, before the general reader
+    if {[pex_decimal $text]} {
+        set value [scan $text %g]
+    } elseif {[string index $text end] eq "f" && [pex_decimal [string range $text 0 end-1]]} {
+        set value [expr {[scan [string range $text 0 end-1] %g] * 1e-15}]
+    } else {
+        set value [spice_number $text]
+    }
     if {$value eq "" || !($value == $value) || abs($value) > 1e300} {
         error "crescent: $where has '$text', which is not a number"
     }
     return $value
 }
 
+# A plain decimal, which Tcl's string is double would widen to hex, NaN
+# and Inf (and expr would read 010 as octal, so values go through scan).
+proc crescent::pex_decimal {text} {
+    return [regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]
+}
+
 # The elements of the first subcircuit of an ext2spice netlist. A parasitic
 # is an R or C with two nodes and a plain value; every other element is a
 # device, whose nodes are the words before its last word without '='.
 proc crescent::pex_read_spice {text where} {
-    set lines [split [string map {\r ""} $text] \n]
     set subckt ""
     set ports {}
     set ended 0
     set elements {}
-    foreach entry [spice_logical_lines $lines] {
-        set words [spice_words [dict get $entry tokens]]
-        set words [lsearch -all -inline -not -glob $words **FLOATING]
-        set line  [dict get $entry line]
+    foreach {line words} [pex_spice_lines $text $where] {
         set first [string tolower [lindex $words 0]]
         switch -- $first {
             .subckt {
@@ -117,6 +126,57 @@ proc crescent::pex_read_spice {text where} {
         error "crescent: $where ends before the .ends of $subckt (cut short)"
     }
     return [dict create name $subckt ports $ports elements $elements]
+}
+
+# Logical lines of a netlist as pairs of line number and words: comment
+# lines dropped, '+' lines joined, 'w = 4' closed up, nothing read after
+# .end. ext2spice marks a node with '**FLOATING' (or '$ **FLOATING') after
+# the element, which is dropped with the rest of the line as a comment.
+proc crescent::pex_spice_lines {text where} {
+    set result {}
+    set number 0
+    set current ""
+    foreach physical [split [string map {\r "" \t " "} $text] \n] {
+        incr number
+        set code $physical
+        if {[regexp {[;$/*]} $code]} {
+            set code [regsub {(;|\s\$|\s//|\s\*\*).*$} $code ""]
+        }
+        set code [string trim $code]
+        if {$code eq "" || [string index $code 0] eq "*"} { continue }
+        if {[string index $code 0] eq "+"} {
+            if {$current eq ""} {
+                error "crescent: $where line $number continues no line"
+            }
+            append words " [string range $code 1 end]"
+            continue
+        }
+        if {$current ne ""} {
+            lappend result $current [pex_split $words]
+        }
+        if {[string equal -nocase [lindex [split $code] 0] .end]} {
+            set current ""
+            break
+        }
+        set current $number
+        set words $code
+    }
+    if {$current ne ""} {
+        lappend result $current [pex_split $words]
+    }
+    return $result
+}
+
+# Words of a line, 'w = 4' closed up. A line without quotes, braces or
+# backslashes splits as a Tcl list, which is much faster.
+proc crescent::pex_split {line} {
+    if {[string first = $line] >= 0} {
+        set line [regsub -all {\s*=\s*} $line =]
+    }
+    if {![regexp {[\{\}"\\\[\]]} $line]} {
+        return [list {*}$line]
+    }
+    return [regexp -all -inline {\S+} $line]
 }
 
 # Ports, nets and label aliases of a flat .ext file, with each net's
@@ -178,22 +238,28 @@ proc crescent::pex_read_res {text where} {
     set resistors {}
     set devices 0
     set number 0
-    set number_pattern {-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    # Words are split on single blanks, which is faster than a regular
+    # expression on files of 10^5 lines; every field is still checked.
     foreach line [split [string map {\r ""} $text] \n] {
         incr number
         if {[string trim $line] eq ""} { continue }
-        set keyword [lindex [regexp -inline {^\S+} $line] 0]
-        switch -- $keyword {
+        set words [split $line " "]
+        switch -- [lindex $words 0] {
             scale - killnode {}
             device { incr devices }
             rnode {
-                set pattern "^rnode \"(\[^\"\]+)\" ($number_pattern) ($number_pattern) (-?\\d+) (-?\\d+) \\d+\$"
-                if {![regexp $pattern $line -> name - capacitance x y]} {
+                lassign $words - name - capacitance x y type
+                if {[llength $words] != 7 || ![pex_quoted $name] || ![pex_decimal $capacitance]
+                        || ![regexp {^-?[0-9]+$} $x] || ![regexp {^-?[0-9]+$} $y]} {
                     error "crescent: $where line $number is a garbled rnode: $line"
                 }
+                set name [string range $name 1 end-1]
+                set x [scan $x %d]
+                set y [scan $y %d]
+
                 # extresist may write one node several times, each with a
                 # part of its C; at another place it would be garbled
-                set capacitance [expr {$capacitance * 1e-18}]
+                set capacitance [expr {[scan $capacitance %g] * 1e-18}]
                 if {[dict exists $rnodes $name]} {
                     lassign [dict get $rnodes $name] before x0 y0
                     if {$x0 != $x || $y0 != $y} {
@@ -204,14 +270,16 @@ proc crescent::pex_read_res {text where} {
                 dict set rnodes $name [list $capacitance $x $y]
             }
             resist {
-                set pattern "^resist \"(\[^\"\]+)\" \"(\[^\"\]+)\" ($number_pattern)\$"
-                if {![regexp $pattern $line -> first second value]} {
+                lassign $words - first second value
+                if {[llength $words] != 4 || ![pex_quoted $first] || ![pex_quoted $second]
+                        || ![pex_decimal $value]} {
                     error "crescent: $where line $number is a garbled resist: $line"
                 }
+                set value [scan $value %g]
                 if {$value < 0} {
                     error "crescent: $where line $number has a negative resistor: $line"
                 }
-                lappend resistors [list $first $second $value]
+                lappend resistors [list [string range $first 1 end-1] [string range $second 1 end-1] $value]
             }
             default {
                 error "crescent: $where line $number is not a .res.ext line: $line"
@@ -226,6 +294,11 @@ proc crescent::pex_read_res {text where} {
         }
     }
     return [dict create rnodes $rnodes resistors $resistors devices $devices]
+}
+
+proc crescent::pex_quoted {word} {
+    return [expr {[string length $word] > 2 && [string index $word 0] eq "\""
+        && [string index $word end] eq "\"" && [string first "\"" [string range $word 1 end-1]] < 0}]
 }
 
 # spiral and spiral_shape lines of a sizing.out file.
@@ -608,51 +681,54 @@ proc crescent::pex_reduce {graph_name caps_name keep} {
     upvar 1 $graph_name graph
     upvar 1 $caps_name caps
 
-    set changed 1
-    while {$changed} {
-        set changed 0
-        foreach node [lsort [array names graph]] {
-            if {[dict exists $keep $node] || ![info exists graph($node)]} { continue }
-            set neighbours $graph($node)
-            set degree [dict size $neighbours]
-            if {$degree == 0 || $degree > $pex_degree_max} { continue }
-            set total 0.0
-            dict for {other g} $neighbours { set total [expr {$total + $g}] }
-            set charge 0.0
-            if {[info exists caps($node)]} {
-                dict for {other c} $caps($node) { set charge [expr {$charge + $c}] }
-            }
-            if {$charge / $total > $pex_tau_max} { continue }
-
-            # star to mesh
-            set pairs [dict keys $neighbours]
-            foreach first $pairs {
-                dict unset graph($first) $node
-            }
-            for {set i 0} {$i < $degree} {incr i} {
-                set first [lindex $pairs $i]
-                set g1 [dict get $neighbours $first]
-                for {set j [expr {$i + 1}]} {$j < $degree} {incr j} {
-                    set second [lindex $pairs $j]
-                    set g [expr {$g1 * [dict get $neighbours $second] / $total}]
-                    pex_add graph($first) $second $g
-                    pex_add graph($second) $first $g
-                }
-            }
-
-            # capacitors to the neighbours
-            if {[info exists caps($node)]} {
-                dict for {other c} $caps($node) {
-                    dict unset caps($other) $node
-                    dict for {first g} $neighbours {
-                        pex_add_cap caps $first $other [expr {$c * $g / $total}]
-                    }
-                }
-                unset caps($node)
-            }
-            unset graph($node)
-            set changed 1
+    # A node whose neighbour goes is looked at again, so one pass over the
+    # growing queue reaches the same end as repeated passes.
+    set queue [lsort [array names graph]]
+    for {set index 0} {$index < [llength $queue]} {incr index} {
+        set node [lindex $queue $index]
+        if {[dict exists $keep $node] || ![info exists graph($node)]} { continue }
+        set neighbours $graph($node)
+        set degree [dict size $neighbours]
+        if {$degree == 0 || $degree > $pex_degree_max} { continue }
+        set total 0.0
+        dict for {other g} $neighbours { set total [expr {$total + $g}] }
+        set charge 0.0
+        if {[info exists caps($node)]} {
+            dict for {other c} $caps($node) { set charge [expr {$charge + $c}] }
         }
+        if {$charge / $total > $pex_tau_max} { continue }
+
+        # star to mesh
+        set pairs [dict keys $neighbours]
+        foreach first $pairs {
+            dict unset graph($first) $node
+        }
+        for {set i 0} {$i < $degree} {incr i} {
+            set first [lindex $pairs $i]
+            set g1 [expr {[dict get $neighbours $first] / $total}]
+            for {set j [expr {$i + 1}]} {$j < $degree} {incr j} {
+                set second [lindex $pairs $j]
+                set g [expr {$g1 * [dict get $neighbours $second]}]
+                if {[dict exists $graph($first) $second]} {
+                    set g [expr {$g + [dict get $graph($first) $second]}]
+                }
+                dict set graph($first) $second $g
+                dict set graph($second) $first $g
+            }
+        }
+
+        # capacitors to the neighbours
+        if {[info exists caps($node)]} {
+            dict for {other c} $caps($node) {
+                dict unset caps($other) $node
+                dict for {first g} $neighbours {
+                    pex_add_cap caps $first $other [expr {$c * $g / $total}]
+                }
+            }
+            unset caps($node)
+        }
+        unset graph($node)
+        lappend queue {*}$pairs
     }
 }
 
