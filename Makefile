@@ -48,19 +48,21 @@ check-spiral: build
 # Own R and C extraction
 # -----------------------------------------------------------------------------
 # build/pex/CELL.spice and CELL.spirals from build/gds/CELL.gds. The sizing
-# file gives the spirals that the layout must hold, and the schematic the
-# port order.
+# file gives the spirals that the layout must hold, the schematic the port
+# order, and PEX_LUMP_CELL the nets to be written without R (a generated
+# name's # must be written \# here).
 
 PEX_TOOL          := tools/pex.tcl tools/pex_magic.tcl netlist/pex.tcl models/spiral_model.tcl
 PEX_SPIRALS_lna   := lna/sizing.out
 PEX_SCHEMATIC_lna := lna/lna.spice
+PEX_LUMP_lna      :=
 
 pex: build/pex/lna.spice
 
 .SECONDEXPANSION:
 build/pex/%.spice: build/gds/%.gds $(PEX_TOOL) $(LIBRARY) $$(PEX_SPIRALS_$$*) $$(PEX_SCHEMATIC_$$*)
 	$(TCLSH) tools/pex.tcl --gds $< --cell $* --spirals $(PEX_SPIRALS_$*) \
-	    --schematic $(PEX_SCHEMATIC_$*) --out $@
+	    --schematic $(PEX_SCHEMATIC_$*) --lump "$(PEX_LUMP_$*)" --out $@
 
 # -----------------------------------------------------------------------------
 # Sign-off

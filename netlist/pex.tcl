@@ -836,12 +836,29 @@ proc crescent::pex_merge {inputs} {
         }
     }
 
+    # Nets asked to be lumped lose their network and become one node.
+    set rename [dict create]
+    set lumped {}
+    if {[info exists lump]} {
+        set lumped $lump
+    }
+    foreach net $lumped {
+        if {![dict exists $ext nets $net]} {
+            error "crescent: the net $net to be lumped is no net of $ext_path"
+        }
+        if {[dict exists $networks $net]} {
+            foreach node [dict get $networks $net] {
+                dict set rename $node $net
+            }
+            dict unset networks $net
+        }
+    }
+
     # Node names: a network's rnodes keep extresist's names, except that the
     # net's own name goes to its main node, the one at the net's label.
     set weights [dict create]
     set anchor [dict create]
     set main [dict create]
-    set rename [dict create]
     dict for {net nodes} $networks {
         set sum 0.0
         foreach node $nodes {
@@ -888,6 +905,7 @@ proc crescent::pex_merge {inputs} {
     array set caps {}
     foreach resistor [dict get $res resistors] {
         lassign $resistor first second value
+        if {![dict exists $networks [dict get $node_net $first]]} { continue }
         set g [expr {1.0 / max($value, $pex_r_min)}]
         pex_add graph($first) $second $g
         pex_add graph($second) $first $g

@@ -394,6 +394,19 @@ test pex-ports-3 {a schematic with other ports fails} {
     list $status [string match "*the layout has ports a, c, the schematic a, b*" $message]
 } {1 1}
 
+test pex-lump-1 {a lumped net keeps its C on one node and loses its R} {
+    lassign [run_pex pex_spiral $::spirals --lump q] status message
+    set text [output pex_spiral]
+    set check [crescent::pex_capacitance_check [work_file pex_spiral plain.spice] $text Cspiral_]
+    list $status [dict get $check pass] [regexp -all -line {^Rp\d+ .*\mq\M} $text] \
+        [regexp -inline -line {^Rspiral_l1 \S+ \S+} $text] [regexp -line {^\* lumped, without R: q$} $text]
+} {0 1 0 {{Rspiral_l1 l1.A q}} 1}
+
+test pex-lump-2 {a lumped net that is no net of the layout fails} {
+    lassign [run_pex pex_spiral $::spirals --lump nonet] status message
+    list $status [string match "*net nonet to be lumped is no net*" $message]
+} {1 1}
+
 test pex-gds-1 {a cut GDS fails} {
     set gds [file join $scratch pex_cut.gds]
     set channel [open [file join $scratch pex_wire.gds] rb]
