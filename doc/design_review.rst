@@ -58,9 +58,11 @@ The table lists every finding with its current status.
      - high
      - The own extraction erases the windings and adds the model's C once.
        Benches insert only the inductance.
-     - The own-extraction test of C on each spiral's nets. Not yet written
-       (``own:pex``). Since item 13, the own extraction must also erase the
-       plain met5 joints of each winding, or their C is counted twice.
+     - ``tests/pex.test`` holds the C on each end of a spiral to the
+       model's ``c_a`` or ``c_b`` plus ``c_overlap``, and the rest of the
+       terminal nets' C within 1 % of a layout drawn without the winding,
+       so the plain met5 joints of item 13 are erased too. The LNA itself is
+       not extracted yet (``own:pex``).
    * - 4
      - Magic's resistance extraction stops with a segmentation fault on a cell
        with a met5 or met4 resistor marker, so the LNA cannot use "rc".
@@ -68,10 +70,13 @@ The table lists every finding with its current status.
      - The LNA is signed off on the project's own R and C extraction
        (``extracted``), held by ``signoff`` to the schematic and to half of
        Magic's capacitance.
-     - ``make pex``, its tests and the pex item of the LNA run. Not yet
-       written (``own:pex``, ``lna:*``). The fault was seen again on the
-       spiral test cells ("rc" ended with exit status -11), which are
-       therefore extracted with "c".
+     - ``make pex`` (``tools/pex.tcl``, ``doc/pex.md``) and
+       ``tests/pex.test`` are written. The pex item of the LNA run waits for
+       the layout on main (``own:pex``, ``lna:*``). The fault was seen again
+       on the spiral test cells ("rc" ended with exit status -11), which are
+       therefore extracted with "c", and extresist also ends with a
+       segmentation fault on a net with two ports, which ``make pex``
+       refuses before it runs.
    * - 5
      - With Cadd at 70 % of the gate capacitance, M1 at half its fingers still
        matches (worst in-band S11 -10.3 to -11.2 dB over the nine points) and

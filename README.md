@@ -79,6 +79,7 @@ Two commands do all the work on a fresh machine.
 |---|---|
 | `make` | builds every layout and GDS from source and runs `signoff run` on every configuration |
 | `make test` | builds, runs the own tests (`tclsh tests/all.tcl`) and `make check-spiral`, and then `signoff run` on every configuration |
+| `make pex` | writes the own R and C netlist `build/pex/lna.spice` and its spiral list from `build/gds/lna.gds` |
 
 `.ci/run` runs `make test` and prints `signoff/pending`. Magic 8.3 crashes when HOME is unset, so the Makefile gives it the scratch folder `build/home` in that case, and the test runner reports a Magic run that ends on a signal as a crash.
 
@@ -90,7 +91,7 @@ Each design has a configuration `signoff/NAME.toml` that includes the locked spe
 
 One row is open because of the extraction tool. Magic 8.3.629, which `signoff` extracts with, gives a res_generic_m5 body that holds a slope -1 diagonal a negative width and about twice its length. The spiral therefore draws those diagonals as plain met5, and the extracted resistor holds about 76 % of the winding. The spiral_r row, which compares the extracted resistance with the model's whole series R, reads about -24 % and stays in `signoff/pending` with a reason starting `tool:`. `make check-spiral` stands in for it and holds the extracted pieces to the model's resistance of the same pieces within the row's 10 %.
 
-Magic's resistance extraction ("rc") stops with a segmentation fault on a cell that holds rm5, so the spiral cells are extracted with "c".
+Magic's resistance extraction ("rc") stops with a segmentation fault on a cell that holds rm5, so the spiral cells are extracted with "c". Blocks with spirals get the project's own R and C netlist instead, made by `make pex` (`tools/pex.tcl`, described in `doc/pex.md`): the windings are erased, the rest is extracted with extresist for R and plainly for C, and each spiral is added as its res_generic_m5 with the model's capacitance placed once. The LNA's configuration is to give that netlist to `signoff` as `extracted` once the layout is drawn.
 
 ## 7. Repository
 
@@ -100,7 +101,7 @@ The table gives the folders.
 |---|---|
 | `lib/` | the package `crescent`: `tech_sky130.tcl` and the drawing code, one file a primitive |
 | `models/` | the package `crescent_models`: the kit-model reader and the MiM, res_xhigh_po and spiral models |
-| `netlist/` | the package `crescent_netlist`: the spiral netlist editor |
+| `netlist/` | the package `crescent_netlist` (the spiral netlist editor) and `crescent_pex` (the merge of the own R and C extraction) |
 | `primitives/` | `build.tcl` (test instances), `cells/` (LVS schematics), `benches/` |
 | `lna/` | sizing, schematic, bias network, bias study and benches of the LNA |
 | `tools/` | own checks and table generators |
