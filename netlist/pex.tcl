@@ -13,7 +13,7 @@ namespace eval crescent {
 
     # Network reduction: an inner node is eliminated when its time constant
     # is under pex_tau_max and it has at most pex_degree_max neighbours.
-    # 0.1 ps is 0.15 % of a period at 2.44 GHz.
+    # At 0.1 ps, omega tau is 0.0015 at 2.44 GHz.
     variable pex_tau_max    1e-13
     variable pex_degree_max 16
 
