@@ -135,10 +135,10 @@ The times below were measured on this machine (8 cores shared with other jobs) a
 
 The merge time of a cell with a spiral is mostly the reading of the kit's model files for the spiral model.
 
-The tool was also run on the LNA of branch `layout` at commit 9d5b059, built in a scratch copy in which the spiral's lead maximum was raised to 200 um, with `make pex` at commit f482b6e. Magic took 6 to 9 s and the merge 8 to 23 s. The network of 27 866 nodes and 41 349 resistors was reduced to about 2000 nodes and 13 300 resistors, and `signoff run --only pex,lvs` on a scratch configuration with `extracted = "build/pex/lna.spice"` passed both items (46 devices and 4 ports, 3502 fF of wiring). An ngspice run of the op point, 5 AC points and 5 noise points on the reduced and on the unreduced netlist differed by 0.0001 dB in gain and 5e-6 in output noise, and took 21 s against 54 s.
+The tool was also run on the LNA of branch `layout` at commit 9d5b059, built in a scratch copy in which the spiral's lead maximum was raised to 200 um, with `make pex` at commit cc9cc70. Magic took 6 to 7 s and the merge 7 to 10 s. The network of 27 866 nodes and 41 349 resistors was reduced to 2011 nodes and 13 354 resistors, and `signoff run --only pex,lvs` on a scratch configuration with `extracted = "build/pex/lna.spice"` passed both items (46 devices and 4 ports, 3502 fF and 13 354 resistors of wiring). An ngspice run of the op point, 5 AC points and 5 noise points on the reduced and on the unreduced netlist differed by 0.0001 dB in gain and 5e-6 in output noise, and took 20 s against 52 s.
 
 ## 7. Limits
 
 The parasitic resistors are plain resistors at the sheet and contact resistances of Magic's tech file, so they follow neither the res corner nor the temperature; the spirals' res_generic_m5 does both. Each spiral must be a cell of the library placed whole, and a spiral drawn inside the top cell is refused.
 
-The netlist is larger than a C-only extraction, and ngspice's time grows with it. On the trial LNA above, one run of the rf bench at tt and 1.8 V took 72 s on the own netlist, 50 s with the bias network's nets lumped (`--lump`), and 19 s on `signoff extract`'s C-only netlist of the same layout.
+The netlist is larger than a C-only extraction, and ngspice's time grows with it. On the trial LNA above, one run of the rf bench at tt and 1.8 V took 59 s on the own netlist, 38 s with the bias network's nets lumped (`--lump`), and 15 s on `signoff extract`'s C-only netlist of the same layout, run one after another on this shared machine.
