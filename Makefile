@@ -27,7 +27,7 @@ LIBRARY := $(wildcard lib/*.tcl)
 # guard rings: top cell of build/gds/TOP.gds, device, ring net
 RINGS   := crescent_ring_crescent_mos_n_w5_nf8_l0p15,cell:crescent_mos_n_w5_nf8_l0p15,B
 
-.PHONY: all build layouts check-tests check-spiral check-rings signoff test clean
+.PHONY: all build layouts check-tests check-spiral check-rings pex signoff test clean
 
 all: build signoff
 
@@ -59,6 +59,26 @@ check-rings: build
 	    echo "== ring of $$2 in $$1"; \
 	    $(PYTHON_EXE) tools/ring_check.py build/gds/$$1.gds $$1 --device $$2 --net $$3 || exit 1; \
 	done
+
+# -----------------------------------------------------------------------------
+# Own R and C extraction
+# -----------------------------------------------------------------------------
+# build/pex/CELL.spice and CELL.spirals from build/gds/CELL.gds. The sizing
+# file gives the spirals that the layout must hold, the schematic the port
+# order, and PEX_LUMP_CELL the nets to be written without R (a generated
+# name's # must be written \# here).
+
+PEX_TOOL          := tools/pex.tcl tools/pex_magic.tcl netlist/pex.tcl models/spiral_model.tcl
+PEX_SPIRALS_lna   := lna/sizing.out
+PEX_SCHEMATIC_lna := lna/lna.spice
+PEX_LUMP_lna      :=
+
+pex: build/pex/lna.spice
+
+.SECONDEXPANSION:
+build/pex/%.spice: build/gds/%.gds $(PEX_TOOL) $(LIBRARY) $$(PEX_SPIRALS_$$*) $$(PEX_SCHEMATIC_$$*)
+	$(TCLSH) tools/pex.tcl --gds $< --cell $* --spirals $(PEX_SPIRALS_$*) \
+	    --schematic $(PEX_SCHEMATIC_$*) --lump "$(PEX_LUMP_$*)" --out $@
 
 # -----------------------------------------------------------------------------
 # Sign-off
