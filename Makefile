@@ -17,8 +17,9 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 TCLSH   := tclsh
 CONFIGS := primitives lna
 LIBRARY := $(wildcard lib/*.tcl)
+LNA_LAYOUT := lna/layout.tcl lna/write_gds.tcl lna/sizes.tcl lna/sizing.out lna/lna.spice lna/bias.spice
 
-.PHONY: all build layouts check-tests check-spiral signoff test clean
+.PHONY: all build layouts check-tests check-spiral check-keepout signoff test clean
 
 all: build signoff
 
@@ -28,10 +29,16 @@ all: build signoff
 
 build: layouts
 
-layouts: build/primitives.cells
+layouts: build/primitives.cells build/gds/lna.gds
 
 build/primitives.cells: $(LIBRARY) primitives/build.tcl
 	$(MAGIC) primitives/build.tcl < /dev/null
+
+# Both write cells into build/mag, so the LNA waits for the primitives. Its
+# GDS is written in a Magic session of its own (see lna/write_gds.tcl).
+build/gds/lna.gds: $(LIBRARY) $(LNA_LAYOUT) build/primitives.cells
+	$(MAGIC) lna/layout.tcl < /dev/null
+	$(MAGIC) lna/write_gds.tcl < /dev/null
 
 # -----------------------------------------------------------------------------
 # Own tests
@@ -44,6 +51,16 @@ check-tests: build
 check-spiral: build
 	$(TCLSH) tools/spiral_r_check.tcl $$(grep '^crescent_spiral_' build/primitives.cells)
 
+# Spiral keep-out on the built LNA. The layers are sky130's met5 and its
+# resistor marker, and 81/14 is the tap-density ID marker that Magic adds to
+# a top cell over 500 um across, which is no drawn shape. PYTHON_EXE must
+# name a python3 with the klayout module.
+KEEPOUT := --cell lna --spirals 3 --winding 72/20 --marker 72/13 --ignore 81/14
+
+check-keepout: build/gds/lna.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set; it must name a python3 with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) tools/spiral_keepout.py build/gds/lna.gds $(KEEPOUT)
+
 # -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
@@ -53,7 +70,7 @@ signoff: build
 	    signoff run signoff/$$config.toml || exit 1; \
 	done
 
-test: check-tests check-spiral signoff
+test: check-tests check-spiral check-keepout signoff
 
 clean:
 	rm -rf build

@@ -187,5 +187,6 @@ source [file join $crescent::libdir diff_pair.tcl]
 source [file join $crescent::libdir pnp_array.tcl]
 source [file join $crescent::libdir xres_serpentine.tcl]
 source [file join $crescent::libdir cascode_mirror.tcl]
+source [file join $crescent::libdir route.tcl]
 
 package provide crescent $crescent::version
