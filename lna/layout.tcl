@@ -11,11 +11,6 @@ source [file join $root lna sizes.tcl]
 namespace eval lnalayout {
     variable root $::root
 
-    # Spiral leads, um. Each lead carries both terminals past the 100 um
-    # keep-out, and the Lg and Ld leads also set the width of the free
-    # region above the core, where Cin, Cout and the bias network sit.
-    variable leads {lg 175 ls 120 ld 175}
-
     # RF wires, um
     variable rf_width 10.0
     variable g1_run   60.0
@@ -266,10 +261,11 @@ proc lnalayout::sizes {} {
         bias [lnasizes::subckt [file join $root lna bias.spice] lna_bias]]
 }
 
+# Each lead carries both terminals past the 100 um keep-out, and the Lg
+# and Ld leads also set the width of the free region above the core, where
+# Cin, Cout and the bias network sit; sizing.out gives them with the shape.
 proc lnalayout::spiral_cell {sizes name} {
-    variable leads
-    set shape [dict get $sizes sizing spirals $name shape]
-    return [crescent::spiral_draw [dict merge $shape [list lead [dict get $leads $name]]]]
+    return [crescent::spiral_draw [dict get $sizes sizing spirals $name shape]]
 }
 
 proc lnalayout::mim_cell {sizes name} {
@@ -314,6 +310,7 @@ proc lnalayout::draw_cells {sizes} {
     dict set cells m2 [device_block lna_m2 $core $rows {S a D b}]
     set lna [dict get $sizes lna]
     dict set cells rb [serpentine_cell [chain [lnasizes::serpentines $lna] vb1 g1]]
+    dict set cells stab [serpentine_cell [chain [lnasizes::serpentines $lna] rfout vss]]
     dict set cells cdec [mim_units [lnasizes::instance $lna xcdec] 4]
     bias_cells $sizes
     dict set cells bias [bias_block $sizes]
@@ -929,7 +926,7 @@ proc lnalayout::draw_top {sizes cells core rf} {
 }
 
 # Ports up to the top edge, and labels on the inner RF nets.
-proc lnalayout::draw_ports {core rf top} {
+proc lnalayout::draw_ports {sizes cells core rf top} {
     variable rf_width
     set bias [dict get $top bias]
     set edge 0.0
@@ -964,6 +961,22 @@ proc lnalayout::draw_ports {core rf top} {
         rect m3 {*}$box
         dict set supplies $net $box
     }
+
+    # output stabiliser beside rfout near the edge: its rfout pad joins the
+    # port wire on m3, its vss pad the vss port wire on m4
+    set stab_cell [dict get $cells stab]
+    set stab_chain [chain [lnasizes::serpentines [dict get $sizes lna]] rfout vss]
+    set stab_bounds [crescent::bounds $stab_cell]
+    set stab_width [expr {[lindex $stab_bounds 2] - [lindex $stab_bounds 0]}]
+    set stab [place $stab_cell [expr {[lindex $rfout 0] - 4.0 - $stab_width}] [expr {$edge - 20.0}] {} xrstab]
+    set pad [port_box $stab [chain_pad $stab_chain rfout]]
+    stack m1 m3 $pad
+    rect m3 [lindex $pad 0] [lindex $pad 1] [lindex $rfout 0] [lindex $pad 3]
+    set pad [port_box $stab [chain_pad $stab_chain vss]]
+    stack m1 m4 $pad
+    set vss_box [dict get $supplies vss]
+    rect m4 [lindex $vss_box 0] [lindex $pad 1] [lindex $pad 2] [lindex $pad 3]
+    stack m3 m4 [list [lindex $vss_box 0] [lindex $pad 1] [lindex $vss_box 2] [lindex $pad 3]]
 
     foreach {name role box} [list rfin m4 $rfin rfout m3 $rfout \
             vdd m3 [dict get $supplies vdd] vss m3 [dict get $supplies vss]] {
@@ -1004,7 +1017,7 @@ proc lnalayout::main {} {
     set core  [draw_core $cells]
     set rf    [draw_rf $cells $core]
     set top   [draw_top $sizes $cells $core $rf]
-    draw_ports $core $rf $top
+    draw_ports $sizes $cells $core $rf $top
     draw_labels $core $rf $top
     crescent::end_cell lna
     return [crescent::bounds lna]

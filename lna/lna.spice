@@ -18,18 +18,19 @@
 .param m1_length   = 0.15
 .param m1_fingers  = 100
 .param lg_width    = 10
-.param lg_length   = 2121.51
+.param lg_length   = 1861.79
 .param ls_width    = 10
-.param ls_length   = 876.39
+.param ls_length   = 660.19
 .param ld_width    = 10
-.param ld_length   = 2171.22
+.param ld_length   = 1831.99
 .param cin_unit    = 10
 .param cin_units   = 20
-.param cadd_unit   = 13.56
-.param cout_unit   = 11.74
+.param cadd_unit   = 18.595
+.param cout_unit   = 13.565
 .param rbias_seg   = 2.115
 .param cdec_unit   = 20
 .param cdec_units  = 16
+.param rstab_length = 1
 
 * -----------------------------------------------------------------------------
 * Input: DC block, gate spiral, augmented input device, degeneration
@@ -48,6 +49,11 @@ rls     s1    vss   sky130_fd_pr__res_generic_m5 w={ls_width}  l={ls_length}
 xm2     d2    vcas  x1    vss  sky130_fd_pr__nfet_01v8 w={m1_finger} l={m1_length} m={m1_fingers}
 rld     vdd   d2    sky130_fd_pr__res_generic_m5 w={ld_width}  l={ld_length}
 xcout   d2    rfout sky130_fd_pr__cap_mim_m3_1   w={cout_unit} l={cout_unit}
+
+* M2's drain-to-source metal C in the drawn rows turns the output's
+* conductance negative above about 3.5 GHz. The shunt resistor's loss keeps K
+* above 1 there for about 0.2 dB of S21.
+xrstab  rfout vss   vss  sky130_fd_pr__res_xhigh_po_2p85 l={rstab_length}
 
 * -----------------------------------------------------------------------------
 * Bias: reference, gate feed of about 20 kohm, supply decoupling

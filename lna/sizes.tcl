@@ -47,10 +47,10 @@ proc lnasizes::sizing {path} {
                 dict set spirals $name inductance [number $inductance "$where inductance"]
             }
             spiral_shape {
-                if {[llength $words] != 10} { error "lnasizes: $where is not a spiral shape" }
+                if {[llength $words] != 12} { error "lnasizes: $where is not a spiral shape with its lead" }
                 set name [lindex $words 1]
                 foreach {key value} [lrange $words 2 end] {
-                    if {$key ni {turns diameter width spacing}} {
+                    if {$key ni {turns diameter width spacing lead}} {
                         error "lnasizes: $where has an unknown spiral key '$key'"
                     }
                     dict set spirals $name shape $key [number $value "$where $key"]

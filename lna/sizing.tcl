@@ -49,8 +49,30 @@ namespace eval sizing {
     variable ls_bound    200
     variable ld_bound    300
 
+    # Spiral leads in um, as lna/layout.tcl draws them: long enough to carry
+    # both terminals out of the 100 um keep-out, and for Lg and Ld to leave
+    # room above the core for Cin, Cout and the bias network.
+    variable leads       {ls 120 lg 175 ld 175}
+
+    # C of the RF nodes and the junctions of M1 and M2 in the extracted
+    # layout (tools/lna_parasitics.tcl); the sizing runs without them when
+    # the file is absent.
+    variable parasitics_file lna/parasitics.out
+    variable parasitics  {}
+
+    # Nets of each spiral, the first being where the benches insert its
+    # inductance, at the device side. The winding's C then comes with the
+    # extraction (parasitics.out), and the model's C is used only without it.
+    variable spiral_nets {ls {s1 vss} lg {g1 n_in} ld {d2 vdd}}
+
     # MiM unit for the capacitors
     variable mim_unit    10.0
+
+    # Shunt res_xhigh_po at rfout. M2's drain-to-source metal C in the
+    # drawn rows (about 1.2 fF a finger) turns the output's conductance
+    # negative above about 3.5 GHz, and K falls under 1; the loss of this
+    # resistor holds it up at a cost of about 0.2 dB of S21.
+    variable stabilizer  {width 2.85 length 1.0 segments 1}
 
     # binding points: process and supply
     variable processes   {tt ss ff}
@@ -84,6 +106,114 @@ proc sizing::cdiv {a b} {
 
 proc sizing::cabs {a} {
     return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+# -----------------------------------------------------------------------------
+# Layout parasitics
+# -----------------------------------------------------------------------------
+
+# parasitics.out as a dict: junction {DEVICE NODE} {fingers area perimeter},
+# cpair {A B} C and cground NODE C. Any line out of that form is an error.
+proc sizing::read_parasitics {path} {
+    set result [dict create junction {} cpair {} cground {}]
+    set number 0
+    foreach line [split [benchkit::read_text $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} {
+            continue
+        }
+        if {[lindex $words 0] eq "junction"} {
+            set values [list [lindex $words 2] {*}[lrange $words 4 end]]
+        } else {
+            set values [lrange $words end end]
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || $value != $value || $value < 0} {
+                error "$path line $number holds '$value', not a size or C"
+            }
+        }
+        switch -- [lindex $words 0]/[llength $words] {
+            junction/6 {
+                lassign $words - device fingers node area perimeter
+                dict set result junction [list $device $node] [list $fingers $area $perimeter]
+            }
+            cpair/4 {
+                dict set result cpair [lsort [lrange $words 1 2]] [lindex $words 3]
+            }
+            cground/3 {
+                dict set result cground [lindex $words 1] [lindex $words 2]
+            }
+            default {
+                error "$path line $number is not understood: [string trim $line]"
+            }
+        }
+    }
+    foreach key {{m1 x1} {m1 s1} {m2 d2} {m2 x1}} {
+        if {![dict exists $result junction $key]} {
+            error "$path has no junction of [lindex $key 0] at [lindex $key 1]"
+        }
+    }
+    return $result
+}
+
+# C between two nodes, or from a node to the rest (other = ground); 0 with
+# no parasitics.
+proc sizing::cpair {a b} {
+    variable parasitics
+    set key [lsort [list $a $b]]
+    if {$parasitics eq "" || ![dict exists $parasitics cpair $key]} {
+        return 0.0
+    }
+    return [dict get $parasitics cpair $key]
+}
+
+proc sizing::cground {node} {
+    variable parasitics
+    if {$parasitics eq "" || ![dict exists $parasitics cground $node]} {
+        return 0.0
+    }
+    return [dict get $parasitics cground $node]
+}
+
+# Junction settings of one finger of M1 or M2, from the layout.
+proc sizing::junctions {device drain source} {
+    variable parasitics
+    variable fingers
+    if {$parasitics eq ""} {
+        return ""
+    }
+    set text ""
+    foreach {node area perimeter} [list $drain ad pd $source as ps] {
+        lassign [dict get $parasitics junction [list $device $node]] count a p
+        if {$count != $fingers} {
+            error "the layout's [string toupper $device] has $count fingers, the sizing $fingers"
+        }
+        append text " $area=$a $perimeter=$p"
+    }
+    return [string trim $text]
+}
+
+# Capacitors of the core's own nodes in a characterisation deck: between
+# them, and to ground for the rest.
+proc sizing::parasitic_elements {name} {
+    set nodes [dict create g1 g$name s1 s$name x1 x$name d2 d$name]
+    set lines {}
+    set index 0
+    foreach a [dict keys $nodes] {
+        foreach b [dict keys $nodes] {
+            if {[string compare $a $b] >= 0} { continue }
+            set c [cpair $a $b]
+            if {$c > 0} {
+                lappend lines "cp[incr index]$name [dict get $nodes $a] [dict get $nodes $b] $c"
+            }
+        }
+        set c [cground $a]
+        if {$c > 0} {
+            lappend lines "cp[incr index]$name [dict get $nodes $a] 0 $c"
+        }
+    }
+    return $lines
 }
 
 # -----------------------------------------------------------------------------
@@ -123,8 +253,11 @@ proc sizing::characterise {process directory} {
     puts $channel ".lib \"$library\" $process"
     puts $channel ".temp 27"
     foreach {name count share} $cores {
-        puts $channel "xm1$name x$name g$name s$name 0 $model w=$finger l=$length m=$count"
-        puts $channel "xm2$name d$name c$name x$name 0 $model w=$finger l=$length m=$fingers"
+        puts $channel "xm1$name x$name g$name s$name 0 $model w=$finger l=$length m=$count [junctions m1 x1 s1]"
+        puts $channel "xm2$name d$name c$name x$name 0 $model w=$finger l=$length m=$fingers [junctions m2 d2 x1]"
+        foreach line [parasitic_elements $name] {
+            puts $channel $line
+        }
         puts $channel "vg$name g$name 0 dc 0.7 ac 0"
         puts $channel "vs$name s$name 0 dc 0 ac 0"
         puts $channel "vc$name c$name 0 dc $vcas"
@@ -234,17 +367,48 @@ proc sizing::two_port {gate_file source_file} {
 }
 
 # -----------------------------------------------------------------------------
+# Spirals as drawn
+# -----------------------------------------------------------------------------
+
+# The library's model of a spiral at its drawn lead, with the R of terminal
+# A's met5 lead and terminal square added (the model leaves them out). The
+# winding's C at the gate side is the model's half as the schematic benches
+# place it, or none when the layout's C (winding included) is read.
+proc sizing::spiral_model {name shape} {
+    variable leads
+    variable f0
+    variable parasitics
+    set parameters [crescent::spiral_check [dict merge $shape [list lead [dict get $leads $name]]]]
+    set model [crescent::spiral_model $parameters]
+    set width [dict get $parameters width]
+    set m5 [dict get [crescent::spiral_coefficients tt] m5]
+    set r_lead [crescent::spiral_model_sheet $m5 $width [expr {[dict get $parameters lead] + $width}] 1.0]
+    dict set model r_lead $r_lead
+    dict set model r_total [expr {[dict get $model r_series] + $r_lead}]
+    dict set model q_total [expr {2 * acos(-1) * $f0 * [dict get $model l] / [dict get $model r_total]}]
+    if {$parasitics eq ""} {
+        dict set model c_gate [dict get $model c_b]
+    } else {
+        dict set model c_gate 0.0
+    }
+    return $model
+}
+
+# -----------------------------------------------------------------------------
 # Input network
 # -----------------------------------------------------------------------------
 
 # Zin of the input network at one frequency of a two-port record. Cadd joins
 # gate and source, Lg's own C loads the gate, Ls with its R takes the source
-# to ground, and Lg with its R and the series Cin lead to the gate:
+# to ground, Lg with its R leads to the gate, and the layout's C loads n_in
+# and rfin and joins rfin to n_in beside Cin:
 #   Yin = Y11' - Y12' Y21' / (Y22' + 1 / Zls)
-#   Zin = 1 / Yin + r_lg + j w Lg + 1 / (j w Cin)
-# Returns Zin, the gate impedance 1 / Yin and the drain current per volt at
-# the gate.
+#   Zn  = (1 / Yin + r_lg + j w Lg) || 1 / (j w C_n_in)
+#   Zin = (Zn + 1 / (j w (Cin + C_rfin_n_in))) || 1 / (j w C_rfin)
+# Returns Zin, the gate impedance 1 / Yin, the drain current per volt at the
+# gate and the gate voltage per volt of a source EMF behind rs.
 proc sizing::network {record cadd c_lg ls lg r_ls r_lg cin} {
+    variable rs
     lassign $record frequency y11 y21 y31 y12 y22 y32
     set w [expr {2 * acos(-1) * $frequency}]
     set bridge [list 0.0 [expr {$w * $cadd}]]
@@ -257,13 +421,23 @@ proc sizing::network {record cadd c_lg ls lg r_ls r_lg cin} {
     set load [cadd $y22 [cdiv {1.0 0.0} $zls]]
     set yin [csub $y11 [cdiv [cmul $y12 $y21] $load]]
     set zgate [cdiv {1.0 0.0} $yin]
-    set series [list $r_lg [expr {$w * $lg - 1.0 / ($w * $cin)}]]
-    set zin [cadd $zgate $series]
+    set zlg [list $r_lg [expr {$w * $lg}]]
+    set zafter [cadd $zgate $zlg]
+    set c_n_in [cground n_in]
+    set zn [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} $zafter] [list 0.0 [expr {$w * $c_n_in}]]]]
+    set zcin [list 0.0 [expr {-1.0 / ($w * ($cin + [cpair rfin n_in]))}]]
+    set zbranch [cadd $zn $zcin]
+    set zin [cdiv {1.0 0.0} [cadd [cdiv {1.0 0.0} $zbranch] [list 0.0 [expr {$w * [cground rfin]}]]]]
 
     # Vs / Vg = -Y21 / (Y22 + 1 / Zls), Id / Vg = Y31 + Y32 Vs / Vg
     set ratio [cdiv [csub {0.0 0.0} $y21] $load]
     set drain [cadd $y31 [cmul $y32 $ratio]]
-    return [list $zin $zgate $drain]
+
+    # Vg / Vsource through the divider of each stage
+    set transfer [cdiv $zin [cadd $zin [list $rs 0.0]]]
+    set transfer [cmul $transfer [cdiv $zn $zbranch]]
+    set transfer [cmul $transfer [cdiv $zgate $zafter]]
+    return [list $zin $zgate $drain $transfer]
 }
 
 proc sizing::zin {record cadd c_lg ls lg r_ls r_lg cin} {
@@ -285,21 +459,51 @@ proc sizing::band_s11 {core cadd c_lg ls lg r_ls r_lg cin} {
     return $worst
 }
 
-# Ls for Re(Zin) = real_target at f0, then Lg for Im(Zin) = 0. Re(Zin) first
-# rises with Ls and then falls, so the bisection runs below the Ls of its
-# peak, which is found by a scan of 200 steps.
+# Lg for Im(Zin) = 0 at one Ls: the first rise of Im(Zin) through 0 over
+# Lg from 0 to 20 nH, found by a scan of 100 steps and a bisection. The C at
+# n_in makes Re(Zin) depend on Lg too, so Lg is found at every Ls.
+proc sizing::lg_for {record cadd c_lg ls r_ls r_lg} {
+    variable cin
+    set previous [lindex [zin $record $cadd $c_lg $ls 0.0 $r_ls $r_lg $cin] 1]
+    if {$previous >= 0} {
+        return ""
+    }
+    for {set step 1} {$step <= 100} {incr step} {
+        set lg [expr {$step * 0.2e-9}]
+        set imaginary [lindex [zin $record $cadd $c_lg $ls $lg $r_ls $r_lg $cin] 1]
+        if {$imaginary >= 0} {
+            set low [expr {$lg - 0.2e-9}]
+            set high $lg
+            for {set round 0} {$round < 50} {incr round} {
+                set middle [expr {($low + $high) / 2}]
+                if {[lindex [zin $record $cadd $c_lg $ls $middle $r_ls $r_lg $cin] 1] < 0} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            return [expr {($low + $high) / 2}]
+        }
+    }
+    return ""
+}
+
+# Ls for Re(Zin) = real_target at f0 with Lg for Im(Zin) = 0 at each Ls.
+# Re(Zin) first rises with Ls and then falls, so the bisection runs below the
+# Ls of its peak, which is found by a scan of 200 steps.
 proc sizing::solve {core cadd c_lg r_ls r_lg} {
     variable f0
     variable real_target
     variable cin
     set record [lindex [dict get $core f0] 0]
-    set w [expr {2 * acos(-1) * $f0}]
 
     set peak 0.0
     set peak_ls 0.0
     for {set step 1} {$step <= 200} {incr step} {
         set ls [expr {$step * 0.025e-9}]
-        set real [lindex [zin $record $cadd $c_lg $ls 0 $r_ls $r_lg $cin] 0]
+        set lg [lg_for $record $cadd $c_lg $ls $r_ls $r_lg]
+        if {$lg eq ""} { continue }
+        set real [lindex [zin $record $cadd $c_lg $ls $lg $r_ls $r_lg $cin] 0]
         if {$real > $peak} {
             set peak $real
             set peak_ls $ls
@@ -313,13 +517,13 @@ proc sizing::solve {core cadd c_lg r_ls r_lg} {
     set high $peak_ls
     for {set step 0} {$step < 60} {incr step} {
         set ls [expr {($low + $high) / 2}]
-        set real [lindex [zin $record $cadd $c_lg $ls 0 $r_ls $r_lg $cin] 0]
+        set lg [lg_for $record $cadd $c_lg $ls $r_ls $r_lg]
+        set real [expr {$lg eq "" ? 0.0 : [lindex [zin $record $cadd $c_lg $ls $lg $r_ls $r_lg $cin] 0]}]
         if {$real < $real_target} { set low $ls } else { set high $ls }
     }
-    set imaginary [lindex [zin $record $cadd $c_lg $ls 0 $r_ls $r_lg $cin] 1]
-    set lg [expr {-$imaginary / $w}]
-    if {$lg <= 0} {
-        error "the input network needs no Lg at Ls = $ls H"
+    set lg [lg_for $record $cadd $c_lg $ls $r_ls $r_lg]
+    if {$lg eq ""} {
+        error "no Lg brings Im(Zin) to 0 at Ls = $ls H"
     }
     return [list $ls $lg]
 }
@@ -344,11 +548,11 @@ proc sizing::input_network {core share} {
         lassign [solve $core $cadd $c_spiral $r_ls $r_lg] ls lg
         set ls_shape [crescent::spiral_for $ls $ls_bound]
         set lg_shape [crescent::spiral_for $lg $lg_bound]
-        set ls_model [crescent::spiral_model [crescent::spiral_check $ls_shape]]
-        set lg_model [crescent::spiral_model [crescent::spiral_check $lg_shape]]
-        set r_ls [dict get $ls_model r_series]
-        set r_lg [dict get $lg_model r_series]
-        set c_spiral [dict get $lg_model c_b]
+        set ls_model [spiral_model ls $ls_shape]
+        set lg_model [spiral_model lg $lg_shape]
+        set r_ls [dict get $ls_model r_total]
+        set r_lg [dict get $lg_model r_total]
+        set c_spiral [dict get $lg_model c_gate]
     }
     set cadd [expr {$c - $cgg - $c_spiral}]
     lassign [solve $core $cadd $c_spiral $r_ls $r_lg] ls lg
@@ -361,31 +565,43 @@ proc sizing::input_network {core share} {
 # Output network
 # -----------------------------------------------------------------------------
 
-# Ld from vdd and Cout in series to the 50 ohm load form an L-match. The load
-# is raised to the parallel loss resistance of Ld, R = Q w Ld, for the most
-# power into 50 ohm, and Ld resonates the drain capacitance, the spiral's own
-# drain-side C and the parallel part of Cout with its load.
+# Ld from vdd and Cout in series to the load form an L-match. The load is
+# the 50 ohm port in parallel with the stabiliser and rfout's own C, taken
+# as its series equivalent. It is raised to the parallel loss resistance of
+# Ld, R = Q w Ld, for the most power into it, and Ld resonates the drain
+# capacitance, the spiral's own C at d2 and the parallel part of the series
+# branch. C across Cout from d2 to rfout counts as part of Cout.
 proc sizing::output_network {cdrain} {
     variable f_out
     variable rs
     variable ld_bound
+    variable stabilizer
     set w [expr {2 * acos(-1) * $f_out}]
+
+    set r_stab [crescent::xres_serpentine_resistance $stabilizer]
+    set g_load [expr {1.0 / $rs + 1.0 / $r_stab}]
+    set b_load [expr {$w * [cground rfout]}]
+    set denominator [expr {$g_load * $g_load + $b_load * $b_load}]
+    set r_series [expr {$g_load / $denominator}]
+    set x_series [expr {-$b_load / $denominator}]
 
     set ld 5e-9
     for {set pass 0} {$pass < 4} {incr pass} {
         set shape [crescent::spiral_for $ld $ld_bound]
-        set model [crescent::spiral_model [crescent::spiral_check $shape]]
-        set rp [expr {[dict get $model q] * $w * $ld}]
-        set q_match [expr {sqrt($rp / $rs - 1.0)}]
-        set cout [expr {1.0 / ($w * $rs * $q_match)}]
-        set c_parallel [expr {$cout * $q_match * $q_match / (1.0 + $q_match * $q_match)}]
-        set c_node [expr {$cdrain + [dict get $model c_b] + $c_parallel}]
+        set model [spiral_model ld $shape]
+        set rp [expr {[dict get $model q_total] * $w * $ld}]
+        set q_match [expr {sqrt($rp / $r_series - 1.0)}]
+        set x_branch [expr {-$r_series * $q_match}]
+        set cout [expr {-1.0 / ($w * ($x_branch - $x_series)) - [cpair d2 rfout]}]
+        set branch [cdiv {1.0 0.0} [list $r_series $x_branch]]
+        set c_parallel [expr {[lindex $branch 1] / $w}]
+        set c_node [expr {$cdrain + [dict get $model c_gate] + $c_parallel}]
         set ld [expr {1.0 / ($w * $w * $c_node)}]
     }
     set shape [crescent::spiral_for $ld $ld_bound]
-    set model [crescent::spiral_model [crescent::spiral_check $shape]]
+    set model [spiral_model ld $shape]
     return [dict create ld $ld cout $cout rp $rp q_match $q_match c_node $c_node \
-        shape $shape model $model]
+        shape $shape model $model r_stab $r_stab]
 }
 
 # -----------------------------------------------------------------------------
@@ -433,6 +649,13 @@ proc sizing::main {output} {
     variable length
     variable current
     variable vcas
+    variable leads
+    variable parasitics
+    variable parasitics_file
+
+    if {[file exists $parasitics_file]} {
+        set parasitics [read_parasitics $parasitics_file]
+    }
 
     set devices {}
     foreach process $processes {
@@ -459,6 +682,11 @@ proc sizing::main {output} {
     set lines {}
     lappend lines "# sizing.out: generated by lna/sizing.tcl, which overwrites it on every run."
     lappend lines "# Values in SI units unless the name says otherwise."
+    if {$parasitics ne ""} {
+        lappend lines "# The core's two-port and the drain C hold the layout's C and junctions from $parasitics_file."
+    } else {
+        lappend lines "# No layout parasitics: $parasitics_file is absent."
+    }
     lappend lines ""
     lappend lines "# M1 and M2: $fingers fingers of $finger um at L = $length um, [format %.2f [expr {$current * 1e3}]] mA, M2's gate at $vcas V"
     lappend lines [format "m1_fingers        = %d" $fingers]
@@ -489,12 +717,14 @@ proc sizing::main {output} {
     lappend lines [format "r_lg              = %.4f" $r_lg]
     lappend lines [format "c_lg_gate         = %.4e" $c_lg]
     lappend lines [format "cin               = %.4e" $cin]
+    lappend lines [format "c_rfin            = %.4e" [cground rfin]]
+    lappend lines [format "c_rfin_n_in       = %.4e" [cpair rfin n_in]]
+    lappend lines [format "c_n_in            = %.4e" [cground n_in]]
     set record [lindex [dict get $typical f0] 0]
-    lassign [network $record $cadd $c_lg $ls $lg $r_ls $r_lg $cin] z zgate drain
+    lassign [network $record $cadd $c_lg $ls $lg $r_ls $r_lg $cin] z zgate drain transfer
     lappend lines [format "zin_real          = %.3f" [lindex $z 0]]
     lappend lines [format "zin_imag          = %.3f" [lindex $z 1]]
-    set source [cadd $z [list $rs 0.0]]
-    set gm_effective [cabs [cdiv [cmul $drain $zgate] $source]]
+    set gm_effective [cabs [cmul $drain $transfer]]
     lappend lines [format "gm_effective      = %.4e" $gm_effective]
     lappend lines ""
     lappend lines "# output network, centred at f_out"
@@ -504,17 +734,22 @@ proc sizing::main {output} {
     lappend lines [format "cout              = %.4e" [dict get $network cout]]
     lappend lines [format "q_match           = %.4f" [dict get $network q_match]]
     lappend lines [format "c_drain_node      = %.4e" [dict get $network c_node]]
+    lappend lines [format "rstab_width       = %g" [dict get $::sizing::stabilizer width]]
+    lappend lines [format "rstab_length      = %g" [dict get $::sizing::stabilizer length]]
+    lappend lines [format "rstab             = %.1f" [dict get $network r_stab]]
     lappend lines ""
     lappend lines "# spirals: name, nets A and B, model inductance, geometry"
-    foreach {name nets shape model} [list \
-            ls {s1 vss} [dict get $input ls_shape] [dict get $input ls_model] \
-            lg {n_in g1} [dict get $input lg_shape] [dict get $input lg_model] \
-            ld {vdd d2} [dict get $network shape] [dict get $network model]] {
+    foreach {name shape model} [list \
+            ls [dict get $input ls_shape] [dict get $input ls_model] \
+            lg [dict get $input lg_shape] [dict get $input lg_model] \
+            ld [dict get $network shape] [dict get $network model]] {
+        set nets [dict get $::sizing::spiral_nets $name]
         lappend lines [format "spiral %-3s %-5s %-5s %.4e" $name {*}$nets [dict get $model l]]
-        lappend lines [format "spiral_shape %-3s turns %d diameter %g width %g spacing %g" $name \
-            [dict get $shape turns] [dict get $shape diameter] [dict get $shape width] [dict get $shape spacing]]
+        lappend lines [format "spiral_shape %-3s turns %d diameter %g width %g spacing %g lead %g" $name \
+            [dict get $shape turns] [dict get $shape diameter] [dict get $shape width] [dict get $shape spacing] \
+            [dict get $leads $name]]
         lappend lines [format "spiral_r %-3s w %g l %.2f q %.2f r %.4f" $name \
-            [dict get $model winding_width] [dict get $model rm5_length] [dict get $model q] [dict get $model r_series]]
+            [dict get $model winding_width] [dict get $model rm5_length] [dict get $model q_total] [dict get $model r_total]]
     }
     lappend lines ""
     lappend lines "# MiM arrays: name, rows, columns, unit w and l in um, model value"
@@ -571,15 +806,15 @@ proc sizing::main {output} {
     # the schematic also adds the model's capacitors, which the own
     # extraction puts into the extracted netlist instead.
     set spirals [list \
-        ls {s1 vss} [dict get $input ls_model] \
-        lg {n_in g1} [dict get $input lg_model] \
-        ld {vdd d2} [dict get $network model]]
+        ls [dict get $::sizing::spiral_nets ls] [dict get $input ls_model] \
+        lg [dict get $::sizing::spiral_nets lg] [dict get $input lg_model] \
+        ld [dict get $::sizing::spiral_nets ld] [dict get $network model]]
     foreach {file with_c} {spirals.list 0 spirals_schematic.list 1} {
         set list_lines [list \
             "# $file: generated by lna/sizing.tcl with sizing.out, for the LNA benches." \
             "# spiral NAME NET_A NET_B INDUCTANCE_H r=OHM ..., r the series R beyond the rm5 pieces at 27 degC"]
         foreach {name nets model} $spirals {
-            set missing [expr {[dict get $model r_series] - [dict get $model r_rm5]}]
+            set missing [expr {[dict get $model r_total] - [dict get $model r_rm5]}]
             set line [format "spiral %-3s %-5s %-5s %.4e r=%.4f" $name {*}$nets [dict get $model l] $missing]
             if {$with_c} {
                 append line [format " c_a=%.4e c_b=%.4e c_ab=%.4e ground=vss" \
