@@ -27,8 +27,14 @@ namespace eval lnalayout {
     variable gate_strap      5.0
     variable ring_width      1.0
 
-    # MiM arrays get 2 um buses, wide enough for via4
-    variable cap_bus 2.0
+    # MiM arrays get 2 um buses, wide enough for via4. No array has more
+    # than two rows: beside a plate edge Magic 8.3.629's full DRC finds one
+    # space strip for each unit and gap in the capm plane, and past eight of
+    # them its capm.11 check (a triggered rule in DRCbasic.c) reads beyond a
+    # list and crashes at random. Larger capacitors are stacks of arrays.
+    variable cap_bus   2.0
+    variable cap_rows  2
+    variable cap_gap   2.0
 
     variable ports_cache [dict create]
 }
@@ -268,12 +274,73 @@ proc lnalayout::spiral_cell {sizes name} {
     return [crescent::spiral_draw [dict get $sizes sizing spirals $name shape]]
 }
 
-proc lnalayout::mim_cell {sizes name} {
+# The array of sizing.out's units for one capacitor, in parts of at most
+# cap_rows rows that a stack places on top of each other.
+proc lnalayout::mim_cell {sizes name {draw 1}} {
     variable cap_bus
     set mim [dict get $sizes sizing mims $name]
-    return [crescent::mim_array_draw [list rows [dict get $mim rows] columns [dict get $mim columns] \
-        w [dict get $mim w] l [dict get $mim l] bus $cap_bus]]
+    set rows [dict get $mim rows]
+    set parts [mim_parts $rows]
+    set parameters [list rows [expr {$rows / $parts}] columns [dict get $mim columns] \
+        w [dict get $mim w] l [dict get $mim l] bus $cap_bus]
+    if {$draw} {
+        return [crescent::mim_array_draw $parameters]
+    }
+    return [crescent::mim_array_name [crescent::mim_array_check $parameters]]
 }
+
+# Parts for an array of the given rows: rows over cap_rows, rounded up to
+# a divisor of the rows.
+proc lnalayout::mim_parts {rows} {
+    variable cap_rows
+    set parts [expr {($rows + $cap_rows - 1) / $cap_rows}]
+    while {$rows % $parts} {
+        incr parts
+    }
+    return $parts
+}
+
+proc lnalayout::mim_count {sizes name} {
+    return [mim_parts [dict get $sizes sizing mims $name rows]]
+}
+
+# Copies of an array, turned by steps, on top of each other: the first has
+# the lower-left corner of its box (turned) at (x, y). Their top plate
+# buses join on m4 across the gaps, and their bottom plate lands through
+# via3 and an m4 strap on the lands' outer half. Returns the placements,
+# lowest first, and their joint bounds.
+proc lnalayout::mim_stack {cell steps box x y count instance} {
+    variable cap_gap
+    set bounds [turn_box $steps [crescent::bounds $cell]]
+    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    set parts {}
+    for {set index 0} {$index < $count} {incr index} {
+        set name [expr {$index ? "${instance}_$index" : $instance}]
+        lappend parts [place_box $cell $steps $box $x [expr {$y + $index * ($height + $cap_gap)}] $name]
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        set lower [lindex $parts [expr {$index - 1}]]
+        set upper [lindex $parts $index]
+        lassign [port_box $lower top] tx1 - tx2 ty2
+        rect m4 $tx1 [expr {$ty2 - 1.0}] $tx2 [expr {[lindex [port_box $upper top] 1] + 1.0}]
+        lassign [port_box $lower bottom] lx1 - lx2 ly2
+        lassign [port_box $upper bottom] - uy1 - -
+        if {($lx1 + $lx2) < ($tx1 + $tx2)} {
+            set strap [list $lx1 [expr {$lx1 + 1.5}]]
+        } else {
+            set strap [list [expr {$lx2 - 1.5}] $lx2]
+        }
+        stack m3 m4 [list [lindex $strap 0] [expr {$ly2 - 3.0}] [lindex $strap 1] $ly2]
+        stack m3 m4 [list [lindex $strap 0] $uy1 [lindex $strap 1] [expr {$uy1 + 3.0}]]
+        rect m4 [lindex $strap 0] [expr {$ly2 - 3.0}] [lindex $strap 1] [expr {$uy1 + 3.0}]
+    }
+    set first [lindex [dict get [lindex $parts 0] bounds] 0]
+    set low  [dict get [lindex $parts 0] bounds]
+    set high [dict get [lindex $parts end] bounds]
+    return [dict create parts $parts \
+        bounds [list [lindex $low 0] [lindex $low 1] [lindex $high 2] [lindex $high 3]]]
+}
+
 
 # The lead ends of a placed spiral: A and B boxes one width long.
 proc lnalayout::lead_ends {placement} {
@@ -311,7 +378,7 @@ proc lnalayout::draw_cells {sizes} {
     set lna [dict get $sizes lna]
     dict set cells rb [serpentine_cell [chain [lnasizes::serpentines $lna] vb1 g1]]
     dict set cells stab [serpentine_cell [chain [lnasizes::serpentines $lna] rfout vss]]
-    dict set cells cdec [mim_units [lnasizes::instance $lna xcdec] 4]
+    dict set cells cdec [mim_units [lnasizes::instance $lna xcdec] 4 1 2]
     bias_cells $sizes
     dict set cells bias [bias_block $sizes]
     foreach name {cadd cin cout} {
@@ -593,14 +660,19 @@ proc lnalayout::bias_cells {sizes} {
         serpentine_cell $chain
     }
     mim_units [lnasizes::instance $circuit xcb1] 2
-    mim_units [lnasizes::instance $circuit xccas] 2
+    mim_units [lnasizes::instance $circuit xccas] 2 1 4
 }
 
-# A mim_array of a netlist line's units in the given number of columns:
-# drawn, or only named once it is drawn.
-proc lnalayout::mim_units {instance columns {draw 1}} {
+# A mim_array of a netlist line's units, or of one of several equal parts
+# of them, in the given number of columns: drawn, or only named once it is
+# drawn.
+proc lnalayout::mim_units {instance columns {draw 1} {parts 1}} {
     set mim [lnasizes::mim $instance]
     set units [dict get $mim units]
+    if {$units % $parts} {
+        error "lnalayout: [dict get $instance name] has $units units, which $parts parts do not split"
+    }
+    set units [expr {$units / $parts}]
     if {$units % $columns} {
         error "lnalayout: [dict get $instance name] has $units units, which $columns columns do not split"
     }
@@ -795,14 +867,15 @@ proc lnalayout::draw_top {sizes cells core rf} {
     set channel_top [expr {$y + 17.5}]
 
     # capacitor column and bias block
-    set ccas_cell [mim_units [lnasizes::instance $circuit xccas] 2 0]
+    set ccas_cell [mim_units [lnasizes::instance $circuit xccas] 2 0 4]
     set cb1_cell [mim_units [lnasizes::instance $circuit xcb1] 2 0]
     set n_in_end [port_box $lg B]
     set column_x [expr {[lindex $n_in_end 2] + 3.0}]
-    set ccas [place $ccas_cell $column_x $channel_top {} xccas]
+    set ccas_stack [mim_stack $ccas_cell {} [crescent::bounds $ccas_cell] $column_x $channel_top 4 xccas]
+    set ccas [lindex [dict get $ccas_stack parts] 0]
     set cb1_height [expr {[lindex [crescent::bounds $cb1_cell] 3] - [lindex [crescent::bounds $cb1_cell] 1]}]
     set cb1 [place $cb1_cell $column_x [expr {[lindex $band(vb1) 0] - 2.0 - $cb1_height}] {} xcb1]
-    set bias_x [expr {max([lindex [dict get $ccas bounds] 2], [lindex [dict get $cb1 bounds] 2]) + 4.0}]
+    set bias_x [expr {max([lindex [dict get $ccas_stack bounds] 2], [lindex [dict get $cb1 bounds] 2]) + 4.0}]
     set bias_place [place $bias_cell $bias_x $channel_top {} xbias]
 
     # bias pins down into their bands
@@ -873,13 +946,15 @@ proc lnalayout::draw_top {sizes cells core rf} {
 
     # Cdec east of the core under the d2 run: its bottom plate meets the
     # vss strap, its top plate takes vdd down from Ld's lead on met5
-    set cdec_cell [mim_units [lnasizes::instance [dict get $sizes lna] xcdec] 4 0]
-    set cdec [place $cdec_cell [expr {[lindex $vss_strap 2] + 3.0}] [expr {[lindex $vss_end 1] - 5.0}] {} xcdec]
+    set cdec_cell [mim_units [lnasizes::instance [dict get $sizes lna] xcdec] 4 0 2]
+    set cdec_stack [mim_stack $cdec_cell {} [crescent::bounds $cdec_cell] \
+        [expr {[lindex $vss_strap 2] + 3.0}] [expr {[lindex $vss_end 1] - 5.0}] 2 xcdec]
+    set cdec [lindex [dict get $cdec_stack parts] 0]
     set land [port_box $cdec bottom]
     set tie [list [lindex $land 0] [lindex $vss_end 1] [expr {[lindex $land 0] + 1.5}] [lindex $vss_end 3]]
     stack m3 m4 $tie
     rect m4 [lindex $vss_strap 0] [lindex $tie 1] [lindex $tie 2] [lindex $tie 3]
-    set bus [port_box $cdec top]
+    set bus [port_box [lindex [dict get $cdec_stack parts] end] top]
     lassign $bus ux1 uy1 ux2 uy2
     set drop [list [expr {[lindex $vdd_end 2] - 5.0}] [expr {$uy2 - 5.0}] [lindex $vdd_end 2] [lindex $vdd_end 1]]
     rect m5 {*}$drop
@@ -903,7 +978,8 @@ proc lnalayout::draw_top {sizes cells core rf} {
     set cin_cell [dict get $cells cin]
     set land [cell_port $cin_cell bottom]
     lassign $n_in_end nx1 ny1 nx2 ny2
-    set cin [place_box $cin_cell {flipx} $land [expr {$nx2 - $cap_bus}] [expr {$ny2 + $cin_rise}] xcin]
+    set cin_stack [mim_stack $cin_cell {flipx} $land [expr {$nx2 - $cap_bus}] [expr {$ny2 + $cin_rise}] \
+        [mim_count $sizes cin] xcin]
     stack m3 m4 $n_in_end
     rect m3 $nx1 $ny1 $nx2 [expr {$ny2 + $cin_rise + $rf_width}]
 
@@ -921,7 +997,7 @@ proc lnalayout::draw_top {sizes cells core rf} {
     stack m1 m4 $pad
     rect m4 [lindex $pad 0] [lindex $g1 3] [lindex $pad 2] [lindex $pad 3]
 
-    return [dict create bias $bias_place ccas $ccas cb1 $cb1 cin $cin cout $cout cdec $cdec \
+    return [dict create bias $bias_place ccas $ccas_stack cb1 $cb1 cin $cin_stack cout $cout cdec $cdec_stack \
         rb $rb band [array get band]]
 }
 
@@ -938,7 +1014,7 @@ proc lnalayout::draw_ports {sizes cells core rf top} {
     }
     set edge [expr {$edge + 2.0}]
 
-    set cin [dict get $top cin]
+    set cin [lindex [dict get $top cin parts] end]
     lassign [port_box $cin top] bx1 by1 bx2 by2
     set rfin [list $bx1 $by2 [expr {$bx1 + $rf_width}] $edge]
     rect m4 {*}$rfin
