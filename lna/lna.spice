@@ -22,11 +22,11 @@
 .param ls_width    = 10
 .param ls_length   = 660.19
 .param ld_width    = 10
-.param ld_length   = 1831.99
+.param ld_length   = 1881.69
 .param cin_unit    = 10
 .param cin_units   = 20
 .param cadd_unit   = 18.595
-.param cout_unit   = 13.565
+.param cout_unit   = 13.58
 .param rbias_seg   = 2.115
 .param cdec_unit   = 20
 .param cdec_units  = 16

@@ -17,7 +17,7 @@ namespace eval sizing {
     # pulls it down, and a run on the schematic over tt, ss and ff gave the
     # most even worst in-band S21 near 2.60 GHz (12.1 to 12.7 dB, against
     # 11.0 to 14.2 dB when centred at 2.44 GHz).
-    variable f_out       2.60e9
+    variable f_out       2.55e9
     variable band        {2.400e9 2.4835e9}
     variable band_points 18
     variable rs          50.0
