@@ -19,7 +19,7 @@ CONFIGS := primitives lna
 LIBRARY := $(wildcard lib/*.tcl)
 LNA_LAYOUT := lna/layout.tcl lna/write_gds.tcl lna/sizes.tcl lna/sizing.out lna/lna.spice lna/bias.spice
 
-.PHONY: all build layouts check-tests check-spiral check-keepout signoff test clean
+.PHONY: all build layouts check-tests check-spiral check-keepout lna-parasitics signoff test clean
 
 all: build signoff
 
@@ -44,7 +44,11 @@ build/gds/lna.gds: $(LIBRARY) $(LNA_LAYOUT) build/primitives.cells
 # Own tests
 # -----------------------------------------------------------------------------
 
-check-tests: build
+# The netlist that signoff extract writes, which the layout's tests read.
+build/extracted/lna.spice: build/gds/lna.gds signoff/lna.toml lna/lna.spice lna/bias.spice
+	signoff extract signoff/lna.toml lna
+
+check-tests: build build/extracted/lna.spice
 	$(TCLSH) tests/all.tcl
 
 # Stands in for the spiral_r row, which Magic's extraction cannot hold.
@@ -60,6 +64,11 @@ KEEPOUT := --cell lna --spirals 3 --winding 72/20 --marker 72/13 --ignore 81/14
 check-keepout: build/gds/lna.gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set; it must name a python3 with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) tools/spiral_keepout.py build/gds/lna.gds $(KEEPOUT)
+
+# The layout's C at the RF nodes for lna/sizing.tcl. Not part of the build:
+# a re-centred sizing is committed with the run that measured it.
+lna-parasitics: build/extracted/lna.spice
+	$(TCLSH) tools/lna_parasitics.tcl build/extracted/lna.spice lna/spirals.list lna/parasitics.out
 
 # -----------------------------------------------------------------------------
 # Sign-off

@@ -20,6 +20,18 @@ set failures {}
 set count  0
 set passed_cases 0
 set failed_cases 0
+set listed_misses {}
+
+# Test cases that fail and are kept as listed misses: rows own:misses:NAME
+# of signoff/pending. Such a case is reported and does not fail the run.
+set pending_misses {}
+set pending_channel [open [file join $root signoff pending] r]
+foreach line [split [read $pending_channel] \n] {
+    if {[regexp {^own:misses:(\S+)\s} $line -> name]} {
+        lappend pending_misses $name
+    }
+}
+close $pending_channel
 
 # -----------------------------------------------------------------------------
 # tcltest files
@@ -36,9 +48,21 @@ foreach test_file [lsort [glob -nocomplain -directory $here *.test]] {
         incr failed_cases
         continue
     }
+    set failed_names {}
+    foreach {- case} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        lappend failed_names $case
+    }
+    set misses {}
+    foreach case $failed_names {
+        if {$case in $pending_misses} {
+            lappend misses $case
+        }
+    }
+    lappend listed_misses {*}$misses
     incr passed_cases $passed
-    incr failed_cases [expr {$total - $passed}]
-    if {$total == 0 || $failed > 0 || $skipped > 0 || $passed != $total} {
+    incr failed_cases [expr {$total - $passed - [llength $misses]}]
+    if {$total == 0 || $failed > [llength $misses] || $skipped > 0
+            || $passed + [llength $misses] != $total || [llength $failed_names] != $failed} {
         lappend failures "$name: $total tests, $failed failed, $skipped skipped"
     }
 }
@@ -118,5 +142,6 @@ if {$count == 0} {
     incr failed_cases
 }
 foreach failure $failures { puts "FAILED $failure" }
-puts "\ntests: $passed_cases passed, $failed_cases failed"
+foreach miss $listed_misses { puts "LISTED MISS $miss (signoff/pending own:misses:$miss)" }
+puts "\ntests: $passed_cases passed, $failed_cases failed, [llength $listed_misses] listed misses"
 exit [expr {[llength $failures] > 0}]

@@ -29,7 +29,8 @@ set w  [expr {2 * $pi * 2.44e9}]
 # -----------------------------------------------------------------------------
 # Calculation from the printed two-port
 # -----------------------------------------------------------------------------
-# Zin = r_lg + j w Lg + 1 / (j w Cin) + 1 / Yin, with
+# Zn = (r_lg + j w Lg + 1 / Yin) || 1 / (j w C_n_in) and
+# Zin = (Zn + 1 / (j w (Cin + C_rfin_n_in))) || 1 / (j w C_rfin), with
 #   Yin = Y11' - Y12' Y21' / (Y22' + 1 / (r_ls + j w Ls)),
 # Y11' = Y11 + j w (Cadd + C_lg), Y22' = Y22 + j w Cadd and
 # Y12' = Y12 - j w Cadd, Y21' = Y21 - j w Cadd. Complex numbers are Tcl
@@ -53,7 +54,12 @@ proc plus {a b} {
     list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
 }
 
-proc calculated_zin {} {
+proc parallel_c {z c} {
+    global w
+    over {1 0} [plus [over {1 0} $z] [list 0 [expr {$w * $c}]]]
+}
+
+proc gate_z {} {
     global w
     set jcadd [list 0 [expr {$w * [value cadd]}]]
     set y11 [plus [complex y11] [list 0 [expr {$w * ([value cadd] + [value c_lg_gate])}]]]
@@ -64,8 +70,14 @@ proc calculated_zin {} {
     set load [plus $y22 [over {1 0} $zls]]
     set feedback [over [times $y12 $y21] $load]
     set yin [plus $y11 [list [expr {-[lindex $feedback 0]}] [expr {-[lindex $feedback 1]}]]]
-    set series [list [value r_lg] [expr {$w * [value lg] - 1.0 / ($w * [value cin])}]]
-    plus [over {1 0} $yin] $series
+    over {1 0} $yin
+}
+
+proc calculated_zin {} {
+    global w
+    set zn [parallel_c [plus [gate_z] [list [value r_lg] [expr {$w * [value lg]}]]] [value c_n_in]]
+    set zcin [list 0 [expr {-1.0 / ($w * ([value cin] + [value c_rfin_n_in]))}]]
+    parallel_c [plus $zn $zcin] [value c_rfin]
 }
 
 test lna-sizing-1 {Re(Zin) from the two-port is the aim of 40 ohm} {
@@ -95,9 +107,31 @@ test lna-sizing-4 {the classic formula overstates Re(Zin) by at least 1.5 times}
 # Second simulation: AC run of the sized core
 # -----------------------------------------------------------------------------
 # M1 under its cascode M2 at the sizing's bias, Cin, Lg and Ls as ideal
-# inductors with their model R, Lg's gate-side C and Cadd. Zin is read at the
+# inductors with their model R, Lg's gate-side C and Cadd, and the layout's
+# junctions and C of parasitics.out. Zin is read at the
 # input port and Gm as the cascode's drain current over the source EMF
 # behind 50 ohm.
+
+# parasitics.out: junctions by device and node, and C by node pair or node
+proc read_parasitics {path} {
+    set result {}
+    foreach line [split [benchkit::read_text $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            junction { dict set result "[lindex $words 1] [lindex $words 3]" [lrange $words 4 5] }
+            cpair    { dict set result "[lindex $words 1] [lindex $words 2]" [lindex $words 3] }
+            cground  { dict set result [lindex $words 1] [lindex $words 2] }
+        }
+    }
+    return $result
+}
+set parasitics [read_parasitics [file join $root lna parasitics.out]]
+
+proc junction {device drain source} {
+    lassign [dict get $::parasitics "$device $drain"] ad pd
+    lassign [dict get $::parasitics "$device $source"] as ps
+    return "ad=$ad pd=$pd as=$as ps=$ps"
+}
 
 proc core_deck {path} {
     set library [file join $::env(PDK_ROOT) {*}$crescent::tech::model_library]
@@ -108,17 +142,31 @@ proc core_deck {path} {
     puts $channel "vs src 0 dc 0 ac 1"
     puts $channel "rs src in 50"
     puts $channel "cin in a [value cin]"
+    puts $channel "crfin in 0 [value c_rfin]"
+    puts $channel "ccouple in a [value c_rfin_n_in]"
+    puts $channel "cnin a 0 [value c_n_in]"
     puts $channel "llg a b [value lg]"
     puts $channel "rlg b g [value r_lg]"
-    puts $channel "clg g 0 [value c_lg_gate]"
+    if {[value c_lg_gate] > 0} {
+        puts $channel "clg g 0 [value c_lg_gate]"
+    }
     puts $channel "rbias gb g 20meg"
     puts $channel "vgb gb 0 dc [expr {[value m1_vgs] + [value r_ls] * [value m1_current]}]"
     puts $channel "cadd g s [value cadd]"
     puts $channel "lls s t [value ls]"
     puts $channel "rls t 0 [value r_ls]"
     set size "w=[value m1_finger_um] l=[value m1_length_um] m=[value m1_fingers]"
-    puts $channel "xm1 x g s 0 sky130_fd_pr__nfet_01v8 $size"
-    puts $channel "xm2 d c x 0 sky130_fd_pr__nfet_01v8 $size"
+    puts $channel "xm1 x g s 0 sky130_fd_pr__nfet_01v8 $size [junction m1 x1 s1]"
+    puts $channel "xm2 d c x 0 sky130_fd_pr__nfet_01v8 $size [junction m2 d2 x1]"
+    set index 0
+    foreach {key a b} {{g1 s1} g s {g1 x1} g x {s1 x1} s x {x1 d2} x d {g1 d2} g d {s1 d2} s d} {
+        if {[dict exists $::parasitics $key]} {
+            puts $channel "cp[incr index] $a $b [dict get $::parasitics $key]"
+        }
+    }
+    foreach {node name} {g1 g s1 s x1 x d2 d} {
+        puts $channel "cp[incr index] $name 0 [dict get $::parasitics $node]"
+    }
     puts $channel "vc c 0 dc [value m2_vcas]"
     puts $channel "vd d 0 dc 1.8"
     puts $channel ".control"
