@@ -19,7 +19,7 @@ CONFIGS := primitives lna
 LIBRARY := $(wildcard lib/*.tcl)
 LNA_LAYOUT := lna/layout.tcl lna/write_gds.tcl lna/sizes.tcl lna/sizing.out lna/lna.spice lna/bias.spice
 
-.PHONY: all build layouts check-tests check-spiral check-keepout lna-parasitics signoff test clean
+.PHONY: all build layouts check-tests check-spiral check-keepout lna-parasitics lna-schematic lna-figure signoff test clean
 
 all: build signoff
 
@@ -69,6 +69,16 @@ check-keepout: build/gds/lna.gds
 # a re-centred sizing is committed with the run that measured it.
 lna-parasitics: build/extracted/lna.spice
 	$(TCLSH) tools/lna_parasitics.tcl build/extracted/lna.spice lna/spirals.list lna/parasitics.out
+
+# The LNA rows on the schematic, and the floorplan picture of
+# doc/lna_layout.md. Neither is part of the build.
+lna-schematic:
+	signoff sim lna/schematic.toml rf --schematic
+	signoff sim lna/schematic.toml iip3 --schematic
+
+lna-figure: build/gds/lna.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set; it must name a python3 with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) tools/render_layout.py build/gds/lna.gds lna doc/lna_layout.png 900 500
 
 # -----------------------------------------------------------------------------
 # Sign-off

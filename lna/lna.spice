@@ -52,7 +52,7 @@ xcout   d2    rfout sky130_fd_pr__cap_mim_m3_1   w={cout_unit} l={cout_unit}
 
 * M2's drain-to-source metal C in the drawn rows turns the output's
 * conductance negative above about 3.5 GHz. The shunt resistor's loss keeps K
-* above 1 there for about 0.2 dB of S21.
+* above 1 there for about 0.5 dB of S21.
 xrstab  rfout vss   vss  sky130_fd_pr__res_xhigh_po_2p85 l={rstab_length}
 
 * -----------------------------------------------------------------------------

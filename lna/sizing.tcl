@@ -71,7 +71,7 @@ namespace eval sizing {
     # Shunt res_xhigh_po at rfout. M2's drain-to-source metal C in the
     # drawn rows (about 1.2 fF a finger) turns the output's conductance
     # negative above about 3.5 GHz, and K falls under 1; the loss of this
-    # resistor holds it up at a cost of about 0.2 dB of S21.
+    # resistor holds it up at a cost of about 0.5 dB of S21.
     variable stabilizer  {width 2.85 length 1.0 segments 1}
 
     # binding points: process and supply

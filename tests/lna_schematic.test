@@ -82,6 +82,17 @@ foreach name {cadd cout} {
 }
 
 # -----------------------------------------------------------------------------
+# Output stabiliser
+# -----------------------------------------------------------------------------
+
+test lna-schematic-rstab {stabiliser length and kit width} {
+    set text [benchkit::read_text [file join $root lna lna.spice]]
+    set width [string map {. p} [format %.2f [dict get $sizing rstab_width]]]
+    list [same [dict get $schematic rstab_length] [dict get $sizing rstab_length]] \
+        [regexp -line "^xrstab\\s+rfout\\s+vss\\s+vss\\s+sky130_fd_pr__res_xhigh_po_$width\\s" $text]
+} {1 1}
+
+# -----------------------------------------------------------------------------
 # Parameters that the netlist uses
 # -----------------------------------------------------------------------------
 

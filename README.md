@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-crescent-cells is a library of layout primitives for SKY130 (sky130A), written as Magic Tcl procedures in the package `crescent`. Each procedure draws one parameterised cell and writes it to its own `.mag` file, and Magic writes the GDS. The library is to be proved on a 2.4 GHz cascode LNA and on the StrongARM and continuous-time comparators of a wake-up receiver, each block drawn only from the primitives, clean in the kit's DRC and in LVS, and meeting its specification after extraction over corners and mismatch. So far the primitives' test cells are clean in DRC and LVS and meet their rows after extraction, and the LNA exists as a schematic that meets its rows before layout. Neither comparator is built yet.
+crescent-cells is a library of layout primitives for SKY130 (sky130A), written as Magic Tcl procedures in the package `crescent`. Each procedure draws one parameterised cell and writes it to its own `.mag` file, and Magic writes the GDS. The library is to be proved on a 2.4 GHz cascode LNA and on the StrongARM and continuous-time comparators of a wake-up receiver, each block drawn only from the primitives, clean in the kit's DRC and in LVS, and meeting its specification after extraction over corners and mismatch. So far the primitives' test cells are clean in DRC and LVS and meet their rows after extraction, and the LNA is laid out whole, clean in DRC and LVS, and meets every row after `signoff`'s extraction with "c". Neither comparator is built yet.
 
 The primitives built so far are listed below. A cell is named from its parameters, for example `crescent_mos_n_w5_nf8_l0p15`.
 
@@ -21,20 +21,20 @@ The spiral has a lumped pi model (`lib/spiral_model.tcl`, described in `doc/spir
 
 ## 2. LNA
 
-The 2.4 GHz LNA is a cascode common-source stage with gate and source spirals, a MiM capacitor from gate to source that augments the input device (following section 2 of the FinFET comparative study), a drain spiral with a series MiM as the output L-match, and a Vbe/R bias reference that feeds M1 through a 20 kohm res_xhigh_po. `lna/sizing.tcl` sizes it from two-port Y parameters of the input device under its cascode and writes `lna/sizing.out` and the spiral lists. `lna/lna.spice` is the schematic, `lna/bias.spice` the bias network (chosen by the study in `doc/lna_bias_study.md`), and `lna/benches/` holds the `rf` and `iip3` benches, proved on known circuits in `doc/lna_benches.md`. The layout is not drawn yet, so `signoff/lna.toml` runs every row on the schematic.
+The 2.4 GHz LNA is a cascode common-source stage with gate and source spirals, a MiM capacitor from gate to source that augments the input device (following section 2 of the FinFET comparative study), a drain spiral with a series MiM as the output L-match, a shunt res_xhigh_po at the output that holds K above 1 at high frequency, and a Vbe/R bias reference that feeds M1 through a 20 kohm res_xhigh_po. `lna/sizing.tcl` sizes it from two-port Y parameters of the input device under its cascode, with the layout's C and junctions of `lna/parasitics.out`, and writes `lna/sizing.out` and the spiral lists. `lna/lna.spice` is the schematic, `lna/bias.spice` the bias network (chosen by the study in `doc/lna_bias_study.md`), and `lna/benches/` holds the `rf` and `iip3` benches, proved on known circuits in `doc/lna_benches.md`. `lna/layout.tcl` draws the cell from the primitives, as described in `doc/lna_layout.md`, and `signoff/lna.toml` signs it off on its extracted netlist.
 
-The worst figure of each row over the nine binding points on the schematic is listed below, from `signoff run signoff/lna.toml` at commit d876e8c. None of them is signed off until the layout exists and the rows hold after extraction.
+The worst figure of each row over the nine binding points after extraction is listed below, from `signoff run signoff/lna.toml` at commit 7755982.
 
-| row | limit | worst on the schematic | where |
+| row | limit | worst after extraction | where |
 |---|---|---|---|
-| s21 | at least 10 dB | 12.08 dB | ss, 1.62 V |
-| nf | at most 5 dB | 3.66 dB | ss, 1.62 V |
-| s11 | at most -10 dB | -18.1 dB | ss, 1.62 V |
-| idd | at most 5 mA | 4.20 mA | ff, 1.98 V |
-| k | at least 1 | 2.37 | ff, 1.62 V |
-| delta | at most 1 | 0.996 | ss, 1.62 V |
+| s21 | at least 10 dB | 10.61 dB | ss, 1.62 V |
+| nf | at most 5 dB | 4.87 dB | ss, 1.62 V |
+| s11 | at most -10 dB | -13.17 dB | ff, 1.62 V |
+| idd | at most 5 mA | 4.16 mA | ff, 1.98 V |
+| k | at least 1 | 3.81 | ff, 1.98 V |
+| delta | at most 1 | 0.983 | ss, 1.98 V |
 | mc_yield | at least 0.95 | 1 (40 of 40) | tt, 1.62 V |
-| iip3 (stretch) | at least -10 dBm | -3.11 dBm | ff |
+| iip3 (stretch) | at least -10 dBm | -1.65 dBm | ss |
 
 ## 3. Use
 
@@ -68,7 +68,9 @@ Two commands do all the work on a fresh machine.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and GDS from source and runs `signoff run` on every configuration |
-| `make test` | builds, runs the own tests (`tclsh tests/all.tcl`) and `make check-spiral`, and then `signoff run` on every configuration |
+| `make test` | builds, runs the own tests (`tclsh tests/all.tcl`), `make check-spiral` and `make check-keepout`, and then `signoff run` on every configuration |
+
+`make check-keepout` runs the spiral keep-out check on the built LNA; it and the layout's tests need a python3 with KLayout's module in `PYTHON_EXE`, which `.ci/run` finds when it is unset. `make lna-parasitics` writes the layout's C for the sizing, `make lna-schematic` runs the LNA rows on the schematic and `make lna-figure` renders the floorplan; none of them is part of the build.
 
 `.ci/run` runs `make test` and prints `signoff/pending`. Magic 8.3 crashes when HOME is unset, so the Makefile gives it the scratch folder `build/home` in that case, and the test runner reports a Magic run that ends on a signal as a crash.
 
@@ -80,7 +82,7 @@ Each design has a configuration `signoff/NAME.toml` that includes the locked spe
 
 One row is open because of the extraction tool. Magic 8.3.629, which `signoff` extracts with, gives a res_generic_m5 body that holds a slope -1 diagonal a negative width and about twice its length. The spiral therefore draws those diagonals as plain met5, and the extracted resistor holds about 76 % of the winding. The spiral_r row, which compares the extracted resistance with the model's whole series R, reads about -24 % and stays in `signoff/pending` with a reason starting `tool:`. `make check-spiral` stands in for it and holds the extracted pieces to the model's resistance of the same pieces within the row's 10 %.
 
-Magic's resistance extraction ("rc") stops with a segmentation fault on a cell that holds rm5, so the spiral cells are extracted with "c".
+Magic's resistance extraction ("rc") stops with a segmentation fault on a cell that holds rm5, so the spiral cells and the LNA are extracted with "c", and the LNA's own R and C extraction (`own:pex`) is still open. The LNA layout also works around a random crash of Magic's full DRC beside tall MiM arrays and a GDS writer fault that drops res_xhigh_po's implant; `doc/lna_layout.md` section 8 lists them. One test case, lna-sizing-4, fails with the re-centred sizing and is kept as the listed miss `own:misses:lna-sizing-4`.
 
 ## 7. Repository
 
@@ -88,10 +90,10 @@ The table gives the folders.
 
 | path | contents |
 |---|---|
-| `lib/` | the package `crescent`: `tech_sky130.tcl` and one file a primitive |
+| `lib/` | the package `crescent`: `tech_sky130.tcl`, one file a primitive and `route.tcl` (via stacks) |
 | `primitives/` | `build.tcl` (test instances), `cells/` (LVS schematics), `benches/` |
-| `lna/` | sizing, schematic, bias network, bias study and benches of the LNA |
-| `tools/` | own checks and table generators |
+| `lna/` | sizing, schematic, bias network, bias study, benches and layout of the LNA |
+| `tools/` | own checks (`spiral_keepout.py`), the layout's C for the sizing (`lna_parasitics.tcl`), table generators and the layout picture |
 | `signoff/` | configurations, locked limits files and `pending` |
 | `tests/` | tcltest files, Magic test scripts, pytest files and `cases/` (inputs written here) |
 | `doc/` | `design_review.rst` and reports |
