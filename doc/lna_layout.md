@@ -86,7 +86,7 @@ M2's drain-to-source C (151 fF) turned the output's conductance negative at high
 
 ## 6. Figures
 
-The worst of each row over the nine binding points is given below, on the schematic (`make lna-schematic`, which runs `lna/schematic.toml` on `lna/lna.spice` with the spiral models' C) and after extraction (`signoff run signoff/lna.toml`, commit 7755982). Both use the re-centred sizing, which is centred on the layout, so the schematic's output match lies off the band.
+The worst of each row over the nine binding points is given below, on the schematic (`signoff sim lna/schematic.toml rf --schematic` and the same for `iip3`, as `make lna-schematic` runs them, at commit 2c76fcb, on `lna/lna.spice` with the spiral models' C) and after extraction (`signoff run signoff/lna.toml`, commit 7755982). The design files are the same at both commits. Both use the re-centred sizing, which is centred on the layout, so the schematic's output match lies off the band.
 
 | row | limit | schematic | after extraction | where | margin after extraction |
 |---|---|---|---|---|---|
