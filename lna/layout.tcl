@@ -12,12 +12,11 @@ namespace eval lnalayout {
     variable root $::root
 
     # RF wires, um
-    variable rf_width 10.0
-    variable g1_run   60.0
-    variable d2_run   80.0
-    variable cin_rise 88.0
+    variable rf_width  10.0
+    variable g1_run    60.0
+    variable d2_run    80.0
+    variable cin_rise  88.0
     variable cout_rise 90.0
-    variable keep_out 100.0
 
     # M1 and M2 rows
     variable max_row_fingers 33
@@ -342,10 +341,6 @@ proc lnalayout::mim_stack {cell steps box x y count instance} {
 }
 
 
-# The lead ends of a placed spiral: A and B boxes one width long.
-proc lnalayout::lead_ends {placement} {
-    return [dict create A [port_box $placement A] B [port_box $placement B]]
-}
 
 # Places a cell turned by steps so that the lower-left corner of one of its
 # own boxes, turned, lands on (x, y).
@@ -406,7 +401,6 @@ proc lnalayout::draw_core {cells} {
     lassign [crescent::guard_ring_sides $inner $clearance $ring_width] ring_bottom ring_top ring_left ring_right
 
     # M2 above the ring, its straps in line with M1's
-    set m2_y [expr {[lindex $ring_top 3] + 1.5 - [lindex [dict get $m2 bounds] 1]}]
     set m2_place [place lna_m2 [lindex [dict get $m2 bounds] 0] [expr {[lindex $ring_top 3] + 1.5}] {} m2]
 
     # x1: M1's drain strap straight into M2's source strap
@@ -840,7 +834,7 @@ proc lnalayout::bias_block {sizes} {
 # A channel above M2 carries, from the bottom up, vb1, vss and vdd (met5)
 # to the east and vcas. The bias block sits above the channel, Ccas and Cb1
 # in a column west of it (Ccas above the channel, Cb1 below), Cin further
-# west under Lg's keep-out edge, Cout east of the block, and Cdec east of
+# west over Lg's n_in lead end, Cout east of the block, and Cdec east of
 # the core under the d2 run. Every port rises to the top edge.
 
 proc lnalayout::draw_top {sizes cells core rf} {
