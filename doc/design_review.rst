@@ -69,9 +69,10 @@ The table lists every finding with its current status.
        (``extracted``), held by ``signoff`` to the schematic and to half of
        Magic's capacitance.
      - ``make pex``, its tests and the pex item of the LNA run. Not yet
-       written (``own:pex``, ``lna:*``). The fault was seen again on the
-       spiral test cells ("rc" ended with exit status -11), which are
-       therefore extracted with "c".
+       written (``own:pex``). The fault was seen again on the spiral test
+       cells ("rc" ended with exit status -11), which are therefore
+       extracted with "c", and the LNA layout is signed off for now on
+       ``signoff``'s extraction with "c" (``doc/lna_layout.md``).
    * - 5
      - With Cadd at 70 % of the gate capacitance, M1 at half its fingers still
        matches (worst in-band S11 -10.3 to -11.2 dB over the nine points) and
@@ -87,8 +88,10 @@ The table lists every finding with its current status.
        reads -14.2 to -15.0 dB over the nine points at the chosen share of
        0.55 (``lna/sizing.out`` at commit d876e8c), while the deleted Cadd
        reads -8.7 to -8.9 dB and is caught. The half-finger fault is
-       expected to become a listed miss when the fault entries are added
-       with the layout (``lna:spec:s21``).
+       expected to become a listed miss when the fault entries are added.
+       With the layout's C the sizing at commit 7755982 reads -12.7 to
+       -13.5 dB for the half-finger fault and -5.7 to -5.9 dB for the
+       deleted Cadd. The fault entries are not built yet.
    * - 6
      - Operating-point capacitances leave out the overlap terms (Cgg 209 fF
        against 359 fF from an AC run at W = 300 um). A core sized on them gave
@@ -99,10 +102,13 @@ The table lists every finding with its current status.
      - ``lna/sizing.tcl`` takes the two-port Y parameters of M1 under its
        cascode from AC runs, and ``tests/lna_sizing.test`` holds its Zin to a
        calculation from the printed two-port and to an AC run of the sized
-       core (39.9 + j0.7 ohm against 40 + j0). Covered. The classic
-       Ls gm / C formula overstates Re(Zin) by more than 1.5 times here,
-       because the gate's shunt C (Cgd with Miller gain, Cgb, Lg's own C)
-       divides the degenerated core's real part.
+       core, with the layout's junctions and C since the re-centring.
+       Covered. The classic Ls gm / C formula overstated Re(Zin) by more
+       than 1.5 times on the schematic sizing, because the gate's shunt C
+       divides the degenerated core's real part; with the layout's C the
+       sizing reaches 40 ohm through the C at n_in and Lg, the classic value
+       reads 44.6 ohm, and case lna-sizing-4 is the listed miss
+       ``own:misses:lna-sizing-4``.
    * - 7
      - A beta multiplier on res_xhigh_po gives 1.21 to 1.41 times its typical
        current at ff with low R, and M2's gate at vdd adds 14.5 % from 1.80 to
@@ -114,9 +120,9 @@ The table lists every finding with its current status.
      - The bias study (``doc/lna_bias_study.md``) chose a Vbe/R reference on
        the pnp array, and M2's gate is its decoupled vcas node. On the
        schematic the idd row reads at most 4.20 mA at ff, 1.98 V
-       (``signoff run signoff/lna.toml`` at commit d876e8c). The idd row
-       after extraction and the crossing run remain open (``lna:spec:idd``,
-       ``own:crossings``).
+       (``signoff run signoff/lna.toml`` at commit d876e8c), and after
+       extraction at most 4.16 mA at ff, 1.98 V (commit 7755982). The
+       crossing run remains open (``own:crossings``).
    * - 8
      - ``signoff`` refuses a ``post`` script beside a ``command`` bench, so
        the rf bench as planned could not run. A crashed sample printed as
