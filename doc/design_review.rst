@@ -167,7 +167,10 @@ The table lists every finding with its current status.
        LNA on its schematic, ``.ci/run`` pinned to two cores took 131 s on a
        clean clone at commit 11bfd86. One rf run on the schematic takes
        4.7 s on one core, of which the kit's library load is about 4.4 s.
-       Open while benches are added.
+       With the LNA laid out, ``.ci/run`` pinned to two cores took 14 min
+       20 s at commit b0fd695 (the LNA's spec check 600 s), and one rf run
+       on the extracted netlist takes 11.5 s on one core. Open while
+       benches are added.
    * - 12
      - The fallback offset search spans only the 24 mV of the row's limit. A
        sample with a 60 mV offset resolves normally and reads about 24 mV.

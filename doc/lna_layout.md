@@ -112,6 +112,8 @@ The times below were measured on this machine at commit 7755982.
 | one rf run on the extracted netlist, one core | 11.5 s |
 | `signoff run signoff/lna.toml`, all cores | 3 min 55 s (16.5 min of CPU) |
 
+`.ci/run` on a clean clone at commit b0fd695, under `env -i` with an empty HOME and pinned to two cores (`taskset -c 0,1`), took 14 min 20 s and ended with SIGNOFF PASS for `lna`; `make test` took 858 s of it, and the LNA's spec check 600 s.
+
 ## 8. Tool workarounds
 
 The layout avoids three faults of Magic 8.3.629 and one of the op in ngspice 45.
