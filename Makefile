@@ -23,11 +23,12 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 TCLSH   := tclsh
 CONFIGS := primitives lna
 LIBRARY := $(wildcard lib/*.tcl)
+LNA_LAYOUT := lna/layout.tcl lna/write_gds.tcl lna/sizes.tcl lna/sizing.out lna/lna.spice lna/bias.spice
 
 # guard rings: top cell of build/gds/TOP.gds, device, ring net
 RINGS   := crescent_ring_crescent_mos_n_w5_nf8_l0p15,cell:crescent_mos_n_w5_nf8_l0p15,B
 
-.PHONY: all build layouts check-tests check-spiral check-rings pex signoff test clean
+.PHONY: all build layouts check-tests check-spiral check-rings check-keepout pex lna-parasitics lna-schematic lna-figure signoff test clean
 
 all: build signoff
 
@@ -37,16 +38,26 @@ all: build signoff
 
 build: layouts
 
-layouts: build/primitives.cells
+layouts: build/primitives.cells build/gds/lna.gds
 
 build/primitives.cells: $(LIBRARY) primitives/build.tcl
 	$(MAGIC) primitives/build.tcl < /dev/null
+
+# Both write cells into build/mag, so the LNA waits for the primitives. Its
+# GDS is written in a Magic session of its own (see lna/write_gds.tcl).
+build/gds/lna.gds: $(LIBRARY) $(LNA_LAYOUT) build/primitives.cells
+	$(MAGIC) lna/layout.tcl < /dev/null
+	$(MAGIC) lna/write_gds.tcl < /dev/null
 
 # -----------------------------------------------------------------------------
 # Own tests
 # -----------------------------------------------------------------------------
 
-check-tests: build
+# The netlist that signoff extract writes, which the layout's tests read.
+build/extracted/lna.spice: build/gds/lna.gds signoff/lna.toml lna/lna.spice lna/bias.spice
+	signoff extract signoff/lna.toml lna
+
+check-tests: build build/extracted/lna.spice
 	$(TCLSH) tests/all.tcl
 
 # Stands in for the spiral_r row, which Magic's extraction cannot hold.
@@ -80,6 +91,29 @@ build/pex/%.spice: build/gds/%.gds $(PEX_TOOL) $(LIBRARY) $$(PEX_SPIRALS_$$*) $$
 	$(TCLSH) tools/pex.tcl --gds $< --cell $* --spirals $(PEX_SPIRALS_$*) \
 	    --schematic $(PEX_SCHEMATIC_$*) --lump "$(PEX_LUMP_$*)" --out $@
 
+# Spiral keep-out on the built LNA. The layers are sky130's met5 and its
+# resistor marker, and 81/14 is the tap-density ID marker that Magic adds to
+# a top cell over 500 um across, which is no drawn shape.
+KEEPOUT := --cell lna --spirals 3 --winding 72/20 --marker 72/13 --ignore 81/14
+
+check-keepout: build/gds/lna.gds
+	$(PYTHON_EXE) tools/spiral_keepout.py build/gds/lna.gds $(KEEPOUT)
+
+# The layout's C at the RF nodes for lna/sizing.tcl. Not part of the build:
+# a re-centred sizing is committed with the run that measured it.
+lna-parasitics: build/extracted/lna.spice
+	$(TCLSH) tools/lna_parasitics.tcl build/extracted/lna.spice lna/spirals.list lna/parasitics.out
+
+# The LNA rows on the schematic, and the floorplan picture of
+# doc/lna_layout.md. Neither is part of the build. The sizing is centred on
+# the layout, so rows missed on the schematic do not stop the target.
+lna-schematic:
+	-signoff sim lna/schematic.toml rf --schematic
+	-signoff sim lna/schematic.toml iip3 --schematic
+
+lna-figure: build/gds/lna.gds
+	$(PYTHON_EXE) tools/render_layout.py build/gds/lna.gds lna doc/lna_layout.png 900 500
+
 # -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
@@ -89,7 +123,7 @@ signoff: build
 	    signoff run signoff/$$config.toml || exit 1; \
 	done
 
-test: check-tests check-spiral check-rings signoff
+test: check-tests check-spiral check-rings check-keepout signoff
 
 clean:
 	rm -rf build

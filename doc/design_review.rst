@@ -71,11 +71,12 @@ The table lists every finding with its current status.
        (``extracted``), held by ``signoff`` to the schematic and to half of
        Magic's capacitance.
      - ``make pex`` (``tools/pex.tcl``, ``doc/pex.md``) and
-       ``tests/pex.test`` are written. The pex item of the LNA run waits for
-       the layout on main (``own:pex``, ``lna:*``). The fault was seen again
-       on the spiral test cells ("rc" ended with exit status -11), which are
-       therefore extracted with "c", and extresist also ends with a
-       segmentation fault on a net with two ports, which ``make pex``
+       ``tests/pex.test`` are written. The LNA layout is signed off for now
+       on ``signoff``'s extraction with "c" (``doc/lna_layout.md``), and the
+       pex item on the own netlist is still open (``own:pex``). The fault was
+       seen again on the spiral test cells ("rc" ended with exit status -11),
+       which are therefore extracted with "c", and extresist also ends with
+       a segmentation fault on a net with two ports, which ``make pex``
        refuses before it runs.
    * - 5
      - With Cadd at 70 % of the gate capacitance, M1 at half its fingers still
@@ -92,8 +93,10 @@ The table lists every finding with its current status.
        reads -14.2 to -15.0 dB over the nine points at the chosen share of
        0.55 (``lna/sizing.out`` at commit d876e8c), while the deleted Cadd
        reads -8.7 to -8.9 dB and is caught. The half-finger fault is
-       expected to become a listed miss when the fault entries are added
-       with the layout (``lna:spec:s21``).
+       expected to become a listed miss when the fault entries are added.
+       With the layout's C the sizing at commit 7755982 reads -12.7 to
+       -13.5 dB for the half-finger fault and -5.7 to -5.9 dB for the
+       deleted Cadd. The fault entries are not built yet.
    * - 6
      - Operating-point capacitances leave out the overlap terms (Cgg 209 fF
        against 359 fF from an AC run at W = 300 um). A core sized on them gave
@@ -104,10 +107,13 @@ The table lists every finding with its current status.
      - ``lna/sizing.tcl`` takes the two-port Y parameters of M1 under its
        cascode from AC runs, and ``tests/lna_sizing.test`` holds its Zin to a
        calculation from the printed two-port and to an AC run of the sized
-       core (39.9 + j0.7 ohm against 40 + j0). Covered. The classic
-       Ls gm / C formula overstates Re(Zin) by more than 1.5 times here,
-       because the gate's shunt C (Cgd with Miller gain, Cgb, Lg's own C)
-       divides the degenerated core's real part.
+       core, with the layout's junctions and C since the re-centring.
+       Covered. The classic Ls gm / C formula overstated Re(Zin) by more
+       than 1.5 times on the schematic sizing, because the gate's shunt C
+       divides the degenerated core's real part; with the layout's C the
+       sizing reaches 40 ohm through the C at n_in and Lg, the classic value
+       reads 44.6 ohm, and case lna-sizing-4 is the listed miss
+       ``own:misses:lna-sizing-4``.
    * - 7
      - A beta multiplier on res_xhigh_po gives 1.21 to 1.41 times its typical
        current at ff with low R, and M2's gate at vdd adds 14.5 % from 1.80 to
@@ -119,9 +125,9 @@ The table lists every finding with its current status.
      - The bias study (``doc/lna_bias_study.md``) chose a Vbe/R reference on
        the pnp array, and M2's gate is its decoupled vcas node. On the
        schematic the idd row reads at most 4.20 mA at ff, 1.98 V
-       (``signoff run signoff/lna.toml`` at commit d876e8c). The idd row
-       after extraction and the crossing run remain open (``lna:spec:idd``,
-       ``own:crossings``).
+       (``signoff run signoff/lna.toml`` at commit d876e8c), and after
+       extraction at most 4.16 mA at ff, 1.98 V (commit 7755982). The
+       crossing run remains open (``own:crossings``).
    * - 8
      - ``signoff`` refuses a ``post`` script beside a ``command`` bench, so
        the rf bench as planned could not run. A crashed sample printed as
@@ -166,7 +172,10 @@ The table lists every finding with its current status.
        LNA on its schematic, ``.ci/run`` pinned to two cores took 131 s on a
        clean clone at commit 11bfd86. One rf run on the schematic takes
        4.7 s on one core, of which the kit's library load is about 4.4 s.
-       Open while benches are added.
+       With the LNA laid out, ``.ci/run`` pinned to two cores took 14 min
+       20 s at commit b0fd695 (the LNA's spec check 600 s), and one rf run
+       on the extracted netlist takes 11.5 s on one core. Open while
+       benches are added.
    * - 12
      - The fallback offset search spans only the 24 mV of the row's limit. A
        sample with a 60 mV offset resolves normally and reads about 24 mV.
