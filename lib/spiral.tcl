@@ -21,14 +21,16 @@ proc crescent::spiral_defaults {} {
 
 # Design bounds. Magic's polygon command takes at most 200 words, and the
 # outline of t turns needs 32 t + 10 of them, so 6 turns cannot be drawn.
-# The LNA's spirals stay under 300 um.
+# The LNA's spirals stay under 300 um. A lead must reach past the 100 um
+# keep-out around a winding to the block's wiring, and 250 um leaves room
+# for the detour around a neighbour's keep-out.
 proc crescent::spiral_maxima {} {
     return [dict create \
         turns     5     \
         diameter  500.0 \
         width     30.0  \
         spacing   20.0  \
-        lead      100.0 \
+        lead      250.0 \
     ]
 }
 

@@ -210,7 +210,7 @@ foreach {primitive inside past key} {
     spiral          {diameter 500}                 {diameter 500.01}              diameter
     spiral          {turns 1 diameter 300 width 30 lead 30} {turns 1 diameter 300 width 30.01 lead 31} width
     spiral          {turns 2 spacing 20}           {turns 2 spacing 20.01}        spacing
-    spiral          {lead 100}                     {lead 100.01}                  lead
+    spiral          {lead 250}                     {lead 250.01}                  lead
 } {
     incr index
     test parameters-bound-$index-inside "$primitive $inside passes" -body {
