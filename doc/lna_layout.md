@@ -86,12 +86,12 @@ M2's drain-to-source C (151 fF) turned the output's conductance negative at high
 
 ## 6. Figures
 
-The worst of each row over the nine binding points is given below, on the schematic (`signoff sim lna/schematic.toml rf --schematic` and the same for `iip3`, as `make lna-schematic` runs them, at commit 2c76fcb, on `lna/lna.spice` with the spiral models' C) and after extraction (`signoff run signoff/lna.toml`, commit 7755982). The design files are the same at both commits. Both use the re-centred sizing, which is centred on the layout, so the schematic's output match lies off the band.
+The worst of each row over the nine binding points is given below, on the schematic (`make lna-schematic`, which runs `signoff sim lna/schematic.toml rf --schematic` and the same for `iip3` on `lna/lna.spice` with the spiral models' C) and after extraction (`signoff run signoff/lna.toml`), both at commit 9341bb2 with the noise figure against a 290 K source. The sizing is centred on the layout, so the schematic's output match lies off the band. Step 6 first measured these rows at commit 7755982 with the source at the corner temperature, which read 0.1 dB lower in NF (4.62 dB on the schematic and 4.87 dB after extraction).
 
 | row | limit | schematic | after extraction | where | margin after extraction |
 |---|---|---|---|---|---|
 | s21 | at least 10 dB | 8.55 dB | 10.61 dB | ss, 1.62 V | 0.61 dB |
-| nf | at most 5 dB | 4.62 dB | 4.87 dB | ss, 1.62 V | 0.13 dB |
+| nf | at most 5 dB | 4.72 dB | 4.97 dB | ss, 1.62 V | 0.03 dB |
 | s11 | at most -10 dB | -12.53 dB | -13.17 dB | ff, 1.62 V | 3.17 dB |
 | idd | at most 5 mA | 4.159 mA | 4.159 mA | ff, 1.98 V | 0.84 mA |
 | k | at least 1 | 6.23 | 3.81 | ff, 1.98 V | 2.81 |
@@ -99,7 +99,7 @@ The worst of each row over the nine binding points is given below, on the schema
 | mc_yield | at least 0.95 | 0.025 (1 of 40) | 1 (40 of 40) | tt, 1.62 V | 2 samples |
 | iip3 (stretch) | at least -10 dBm | 1.49 dBm | -1.65 dBm | ss | 8.35 dB |
 
-The "where" column names the worst point after extraction. On the schematic the worst points are ff, 1.62 V for s21, ss, 1.62 V for nf and s11, ff, 1.62 V for k, and ff for iip3. After extraction the 40 mismatch samples at tt, 1.62 V span 10.96 to 11.93 dB of S21 and 3.78 to 4.23 dB of NF.
+The "where" column names the worst point after extraction. On the schematic the worst points are ff, 1.62 V for s21, ss, 1.62 V for nf and s11, ff, 1.62 V for k, and ff for iip3. After extraction the 40 mismatch samples at tt, 1.62 V span 10.96 to 11.93 dB of S21 and 3.87 to 4.33 dB of NF. The NF margin of 0.03 dB at ss, 1.62 V is too thin to carry the wire resistance of the own extraction, which is the next step.
 
 ## 7. Run times
 
