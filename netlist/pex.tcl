@@ -327,11 +327,17 @@ proc crescent::pex_read_spirals {text where} {
             spiral_shape {
                 set name [lindex $words 1]
                 set shape [lrange $words 2 end]
-                if {[llength $words] != 10 || [lsort [dict keys $shape]] ne {diameter spacing turns width}} {
-                    error "crescent: $where line $number is not 'spiral_shape NAME turns T diameter D width W spacing S': $line"
+                if {[llength $words] ni {10 12}
+                        || [lsort [dict keys $shape]] ni {{diameter spacing turns width} {diameter lead spacing turns width}}
+                        || [llength $shape] != 2 * [dict size $shape]} {
+                    error "crescent: $where line $number is not 'spiral_shape NAME turns T diameter D width W spacing S ?lead L?': $line"
                 }
                 dict for {key value} $shape {
                     pex_value $value "$where line $number"
+                }
+                # the library's lead where the line gives none
+                if {![dict exists $shape lead]} {
+                    dict set shape lead [dict get [spiral_defaults] lead]
                 }
                 dict set shapes $name $shape
             }
@@ -588,11 +594,11 @@ proc crescent::pex_networks {ext res where} {
 # -----------------------------------------------------------------------------
 
 proc crescent::pex_shape_text {shape} {
-    return "[dict get $shape turns] turns, [dict get $shape diameter] um, width [dict get $shape width] um, spacing [dict get $shape spacing] um"
+    return "[dict get $shape turns] turns, [dict get $shape diameter] um, width [dict get $shape width] um, spacing [dict get $shape spacing] um, lead [dict get $shape lead] um"
 }
 
 proc crescent::pex_same_shape {shape parameters} {
-    foreach key {turns diameter width spacing} {
+    foreach key {turns diameter width spacing lead} {
         if {abs([dict get $shape $key] - [dict get $parameters $key]) > 1e-6} {
             return 0
         }

@@ -357,6 +357,27 @@ test pex-spiral-9 {a spiral of another shape between the nets fails, naming it} 
     list $status [string match "*spiral l1 between p and q is drawn as crescent_spiral_n2_d80_w4_s2*" $message]
 } {1 1}
 
+test pex-spiral-9a {a shape that gives the drawn lead is the same spiral} {
+    set list [spirals_file lead.txt [list \
+        "spiral l1 p q 1e-9" "spiral_shape l1 turns 2 diameter 80 width 4 spacing 2 lead 10"]]
+    lassign [run_pex pex_spiral $list] status message
+    list $status [llength [regexp -all -inline -line {^Rspiral_l1 } [output pex_spiral]]]
+} {0 1}
+
+test pex-spiral-9b {a spiral with another lead fails, naming it} {
+    set list [spirals_file longlead.txt [list \
+        "spiral l1 p q 1e-9" "spiral_shape l1 turns 2 diameter 80 width 4 spacing 2 lead 40"]]
+    lassign [run_pex pex_spiral $list] status message
+    list $status [string match "*spiral l1 between p and q is drawn as*lead 40 um*" $message]
+} {1 1}
+
+test pex-spiral-9c {a shape line with a lead but no value fails} {
+    set list [spirals_file badlead.txt [list \
+        "spiral l1 p q 1e-9" "spiral_shape l1 turns 2 diameter 80 width 4 spacing 2 lead"]]
+    lassign [run_pex pex_spiral $list] status message
+    list $status [string match "*is not 'spiral_shape NAME*" $message]
+} {1 1}
+
 test pex-spiral-10 {a spiral list without the shape of a spiral fails} {
     set list [spirals_file noshape.txt [list "spiral l1 p q 1e-9"]]
     lassign [run_pex pex_spiral $list] status message
