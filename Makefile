@@ -28,7 +28,7 @@ LNA_LAYOUT := lna/layout.tcl lna/write_gds.tcl lna/sizes.tcl lna/sizing.out lna/
 # guard rings: top cell of build/gds/TOP.gds, device, ring net
 RINGS   := crescent_ring_crescent_mos_n_w5_nf8_l0p15,cell:crescent_mos_n_w5_nf8_l0p15,B
 
-.PHONY: all build layouts check-tests check-spiral check-rings check-keepout pex lna-parasitics lna-schematic lna-figure signoff test clean
+.PHONY: all build layouts check-tests check-spiral check-rings check-keepout pex lna-parasitics lna-parasitics-rc lna-schematic lna-figure signoff test clean
 
 all: build signoff
 
@@ -103,6 +103,10 @@ check-keepout: build/gds/lna.gds
 # a re-centred sizing is committed with the run that measured it.
 lna-parasitics: build/extracted/lna.spice
 	$(TCLSH) tools/lna_parasitics.tcl build/extracted/lna.spice lna/spirals.list lna/parasitics.out
+
+# The same from the own R and C netlist, with the RF paths' wire R.
+lna-parasitics-rc: build/pex/lna.spice
+	$(TCLSH) tools/lna_parasitics.tcl --pex build/pex/lna.spice build/pex/lna.spirals lna/parasitics.out
 
 # The LNA rows on the schematic, and the floorplan picture of
 # doc/lna_layout.md. Neither is part of the build. The sizing is centred on

@@ -114,9 +114,10 @@ proc sizing::cabs {a} {
 # -----------------------------------------------------------------------------
 
 # parasitics.out as a dict: junction {DEVICE NODE} {fingers area perimeter},
-# cpair {A B} C and cground NODE C. Any line out of that form is an error.
+# cpair {A B} C, cground NODE C and, from the own R and C netlist, wire
+# NAME R. Any line out of that form is an error.
 proc sizing::read_parasitics {path} {
-    set result [dict create junction {} cpair {} cground {}]
+    set result [dict create junction {} cpair {} cground {} wire {}]
     set number 0
     foreach line [split [benchkit::read_text $path] \n] {
         incr number
@@ -145,6 +146,9 @@ proc sizing::read_parasitics {path} {
             cground/3 {
                 dict set result cground [lindex $words 1] [lindex $words 2]
             }
+            wire/3 {
+                dict set result wire [lindex $words 1] [lindex $words 2]
+            }
             default {
                 error "$path line $number is not understood: [string trim $line]"
             }
@@ -167,6 +171,23 @@ proc sizing::cpair {a b} {
         return 0.0
     }
     return [dict get $parasitics cpair $key]
+}
+
+# Wire R of the layout's RF paths around each spiral, which then hold its
+# leads; 0 and the model's lead without them.
+proc sizing::wires {name} {
+    variable parasitics
+    if {$parasitics eq "" || ![dict size [dict get $parasitics wire]]} {
+        return ""
+    }
+    set total 0.0
+    foreach key [dict get {ls {r_source r_return} lg {r_lead_g r_gate r_input} ld {r_drain r_lead_d}} $name] {
+        if {![dict exists $parasitics wire $key]} {
+            error "$::sizing::parasitics_file has no wire $key"
+        }
+        set total [expr {$total + [dict get $parasitics wire $key]}]
+    }
+    return $total
 }
 
 proc sizing::cground {node} {
@@ -384,6 +405,10 @@ proc sizing::spiral_model {name shape} {
     set width [dict get $parameters width]
     set m5 [dict get [crescent::spiral_coefficients tt] m5]
     set r_lead [crescent::spiral_model_sheet $m5 $width [expr {[dict get $parameters lead] + $width}] 1.0]
+    set r_wires [wires $name]
+    if {$r_wires ne ""} {
+        set r_lead $r_wires
+    }
     dict set model r_lead $r_lead
     dict set model r_total [expr {[dict get $model r_series] + $r_lead}]
     dict set model q_total [expr {2 * acos(-1) * $f0 * [dict get $model l] / [dict get $model r_total]}]

@@ -2,9 +2,11 @@
 # lna_parasitics.tcl       RF node C of the extracted LNA for the sizing
 # =============================================================================
 # Usage, from the repository root:
-#   tclsh tools/lna_parasitics.tcl NETLIST SPIRALS OUTPUT
+#   tclsh tools/lna_parasitics.tcl ?--pex? NETLIST SPIRALS OUTPUT
 # NETLIST is the flat netlist that signoff extract writes for the cell lna,
-# SPIRALS the benches' spiral list.
+# SPIRALS the benches' spiral list. With --pex, NETLIST is the own R and C
+# netlist of tools/pex.tcl with its spiral list, and the file also holds
+# the wire R of the RF paths.
 #
 # Magic's "c" extraction leaves each rm5 body as a floating node with its
 # own C, so a winding's C reaches other nets only in series through it.
@@ -48,9 +50,17 @@ proc parasitics::number {text what} {
 # Capacitance between pairs of RF nodes, from each RF node to every other
 # net, and the junction areas and perimeters of M1 (gate g1) and M2 (gate
 # vcas between x1 and d2) at each of their nodes, summed over the fingers.
-proc parasitics::read {netlist spirals} {
+# With pex, the wire network is first collapsed onto its nets.
+proc parasitics::read {netlist spirals {pex 0}} {
     variable nodes
     set lines [benchkit::subckt_lines $netlist lna]
+    set resistance {}
+    set records [read_spirals $spirals]
+    if {$pex} {
+        lassign [collapse $lines] lines rename wires
+        set resistance [wire_resistance [benchkit::subckt_lines $netlist lna] $rename $wires]
+        set records [renamed_spirals $records $rename $spirals]
+    }
     set ports [benchkit::ports $netlist lna]
     set capacitors [dict create]
     set element_nets [dict create]
@@ -96,7 +106,7 @@ proc parasitics::read {netlist spirals} {
 
     # winding joints onto the spiral's second net
     set merge [dict create]
-    foreach record [read_spirals $spirals] {
+    foreach record $records {
         lassign $record name a b
         set joints [chain_joints $resistors $element_nets $a $b]
         if {$joints eq ""} {
@@ -139,7 +149,248 @@ proc parasitics::read {netlist spirals} {
             error "no [string toupper $which] finger in $netlist"
         }
     }
-    return [dict create pairs $pairs ground $ground devices $devices]
+    return [dict create pairs $pairs ground $ground devices $devices resistance $resistance]
+}
+
+# -----------------------------------------------------------------------------
+# Own R and C netlist
+# -----------------------------------------------------------------------------
+# The network's resistors (Rp) join nodes into nets. A net is named by its
+# plain node (a label or port) where it has one, else by the common stem
+# of its nodes (x1.t82 is on x1).
+
+proc parasitics::stem {node} {
+    return [lindex [split $node .#] 0]
+}
+
+proc parasitics::find {name node} {
+    upvar 1 $name parent
+    while {[dict exists $parent $node] && [dict get $parent $node] ne $node} {
+        set node [dict get $parent $node]
+    }
+    return $node
+}
+
+# Returns the element lines with every node on its net, the node-to-net
+# map and the network's resistors as {a b ohm}.
+proc parasitics::collapse {lines} {
+    set parent [dict create]
+    set wires {}
+    foreach words $lines {
+        if {![string match -nocase rp* [lindex $words 0]]} {
+            continue
+        }
+        if {[llength $words] != 4} {
+            error "resistor line '$words' has [llength $words] fields, expected 4"
+        }
+        lassign $words name a b text
+        set ohm [number $text "resistor $name"]
+        if {$ohm < 0} {
+            error "resistor $name is negative ($text)"
+        }
+        lappend wires [list $a $b $ohm]
+        foreach node [list $a $b] {
+            if {![dict exists $parent $node]} {
+                dict set parent $node $node
+            }
+        }
+        set ra [find parent $a]
+        set rb [find parent $b]
+        if {$ra ne $rb} {
+            dict set parent $ra $rb
+        }
+    }
+    if {![llength $wires]} {
+        error "the netlist holds no wire resistor (Rp); it is not an own R and C netlist"
+    }
+
+    set members [dict create]
+    foreach node [dict keys $parent] {
+        dict lappend members [find parent $node] $node
+    }
+    set rename [dict create]
+    dict for {root group} $members {
+        set plain [lsort [lsearch -all -inline -regexp $group {^[^.#]+$}]]
+        if {[llength $plain] > 1} {
+            error "nodes [join $plain {, }] are joined by wires; two labels on one net"
+        }
+        set net [expr {[llength $plain] ? [lindex $plain 0] : [stem [lindex [lsort $group] 0]]}]
+        foreach node $group {
+            dict set rename $node $net
+        }
+    }
+
+    set result {}
+    foreach words $lines {
+        if {[string match -nocase rp* [lindex $words 0]]} {
+            continue
+        }
+        set out [list [lindex $words 0]]
+        set settings 0
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                set settings 1
+            }
+            if {!$settings && [dict exists $rename $word]} {
+                set word [dict get $rename $word]
+            }
+            lappend out $word
+        }
+        lappend result $out
+    }
+    return [list $result $rename $wires]
+}
+
+# Spiral records with their nodes on their nets.
+proc parasitics::renamed_spirals {records rename path} {
+    set result {}
+    foreach record $records {
+        lassign $record name a b
+        foreach which {a b} {
+            if {![dict exists $rename [set $which]]} {
+                error "spiral $name: node [set $which] of $path is on no wire of the netlist"
+            }
+        }
+        lappend result [list $name [dict get $rename $a] [dict get $rename $b]]
+    }
+    return $result
+}
+
+# R between two groups of nodes of one net: each group is joined into one
+# node and every other node of the net is eliminated, star to mesh.
+proc parasitics::group_resistance {wires rename net from to what} {
+    foreach group {from to} {
+        if {![llength [set $group]]} {
+            error "$what: no node to measure from on net $net"
+        }
+    }
+    set join [dict create]
+    foreach node $from { dict set join $node FROM }
+    foreach node $to {
+        if {[dict exists $join $node]} {
+            error "$what: node $node is at both ends"
+        }
+        dict set join $node TO
+    }
+    array set graph {}
+    foreach wire $wires {
+        lassign $wire a b ohm
+        if {[dict get $rename $a] ne $net} {
+            continue
+        }
+        if {[dict exists $join $a]} { set a [dict get $join $a] }
+        if {[dict exists $join $b]} { set b [dict get $join $b] }
+        if {$a eq $b} {
+            continue
+        }
+        set g [expr {1.0 / max($ohm, 1e-6)}]
+        foreach {p q} [list $a $b $b $a] {
+            if {![info exists graph($p)]} { set graph($p) [dict create] }
+            set old [expr {[dict exists $graph($p) $q] ? [dict get $graph($p) $q] : 0.0}]
+            dict set graph($p) $q [expr {$old + $g}]
+        }
+    }
+    foreach end {FROM TO} {
+        if {![info exists graph($end)]} {
+            error "$what: the nodes at one end touch no wire of net $net"
+        }
+    }
+
+    # lowest degree first, so the mesh stays small
+    while {[array size graph] > 2} {
+        set best ""
+        set degree 0
+        foreach node [array names graph] {
+            if {$node in {FROM TO}} { continue }
+            set size [dict size $graph($node)]
+            if {$best eq "" || $size < $degree} {
+                set best $node
+                set degree $size
+            }
+        }
+        set neighbours $graph($best)
+        unset graph($best)
+        set total 0.0
+        dict for {other g} $neighbours {
+            dict unset graph($other) $best
+            set total [expr {$total + $g}]
+        }
+        set others [dict keys $neighbours]
+        for {set i 0} {$i < [llength $others]} {incr i} {
+            set p [lindex $others $i]
+            for {set j [expr {$i + 1}]} {$j < [llength $others]} {incr j} {
+                set q [lindex $others $j]
+                set g [expr {[dict get $neighbours $p] * [dict get $neighbours $q] / $total}]
+                set old [expr {[dict exists $graph($p) $q] ? [dict get $graph($p) $q] : 0.0}]
+                dict set graph($p) $q [expr {$old + $g}]
+                dict set graph($q) $p [expr {$old + $g}]
+            }
+        }
+    }
+    if {![dict exists $graph(FROM) TO]} {
+        error "$what: the two ends are not joined on net $net"
+    }
+    return [expr {1.0 / [dict get $graph(FROM) TO]}]
+}
+
+# Wire R of the RF paths, from the device terminals and the spirals' label
+# nodes (NAME.A and NAME.B at the winding's ends):
+#   r_gate    g1's label to M1's gates         r_source  M1's sources to Ls
+#   r_return  Ls to the vss port               r_input   Lg to Cin's plate
+#   r_drain   M2's drains to Ld                r_x1      M1's drains to M2's sources
+#   r_lead_g  Lg to g1's label                 r_lead_d  Ld to Cdec's vdd plate
+proc parasitics::wire_resistance {lines rename wires} {
+    set terminal [dict create]
+    foreach words $lines {
+        set name [lindex $words 0]
+        if {[string match -nocase x* $name] && [string match *nfet_01v8 [lindex $words 5]]} {
+            lassign [lrange $words 1 4] drain gate source
+            set net_gate [net_of $rename $gate]
+            set pair [lsort [list [net_of $rename $drain] [net_of $rename $source]]]
+            if {$net_gate eq "g1" && $pair eq {s1 x1}} {
+                set which m1
+            } elseif {$net_gate eq "vcas" && $pair eq {d2 x1}} {
+                set which m2
+            } else {
+                continue
+            }
+            dict lappend terminal "$which gate" $gate
+            foreach node [list $drain $source] {
+                dict lappend terminal "$which [net_of $rename $node]" $node
+            }
+        } elseif {[string match -nocase x* $name] && [string match *cap_mim_m3_1 [lindex $words 3]]} {
+            foreach node [lrange $words 1 2] {
+                dict lappend terminal "mim [net_of $rename $node]" $node
+            }
+        }
+    }
+    foreach key {{m1 gate} {m1 s1} {m1 x1} {m2 x1} {m2 d2} {mim n_in} {mim vdd}} {
+        if {![dict exists $terminal $key]} {
+            error "no terminal of [lindex $key 0] on [lindex $key 1] in the netlist"
+        }
+    }
+    set result [dict create]
+    foreach {name net from to} [list             r_gate   g1   g1                               [dict get $terminal {m1 gate}]             r_source s1   [dict get $terminal {m1 s1}]     ls.A             r_return vss  ls.B                             vss             r_input  n_in lg.B                             [dict get $terminal {mim n_in}]             r_drain  d2   [dict get $terminal {m2 d2}]     ld.B             r_x1     x1   [dict get $terminal {m1 x1}]     [dict get $terminal {m2 x1}] \
+            r_lead_g g1   lg.A                             g1 \
+            r_lead_d vdd  ld.A                             [dict get $terminal {mim vdd}]] {
+        foreach end {from to} {
+            foreach node [set $end] {
+                if {[net_of $rename $node] ne $net} {
+                    error "$name: node $node is not on net $net"
+                }
+            }
+        }
+        dict set result $name [group_resistance $wires $rename $net \
+            [lsort -unique $from] [lsort -unique $to] $name]
+    }
+    return $result
+}
+
+proc parasitics::net_of {rename node} {
+    if {[dict exists $rename $node]} {
+        return [dict get $rename $node]
+    }
+    return $node
 }
 
 # One M1 or M2 finger's junctions into the devices dict of the caller.
@@ -298,8 +549,13 @@ proc parasitics::order {a b} {
 proc parasitics::write {data netlist output} {
     variable nodes
     set lines {}
-    lappend lines "# parasitics.out: generated by tools/lna_parasitics.tcl from the netlist that"
-    lappend lines "# signoff extract writes for lna (\"c\"); lna/sizing.tcl reads it. C in F,"
+    if {[llength [dict get $data resistance]]} {
+        lappend lines "# parasitics.out: generated by tools/lna_parasitics.tcl from the own R and C"
+        lappend lines "# netlist of tools/pex.tcl ([file tail $netlist]); lna/sizing.tcl reads it. C in F,"
+    } else {
+        lappend lines "# parasitics.out: generated by tools/lna_parasitics.tcl from the netlist that"
+        lappend lines "# signoff extract writes for lna (\"c\"); lna/sizing.tcl reads it. C in F,"
+    }
     lappend lines "# junction areas in um^2 and perimeters in um, each the mean over the fingers."
     lappend lines ""
     lappend lines "# junction DEVICE FINGERS NODE AREA PERIMETER"
@@ -327,22 +583,35 @@ proc parasitics::write {data netlist output} {
     foreach node $nodes {
         lappend lines [format "cground %-5s %.4e" $node [dict_value [dict get $data ground] $node]]
     }
+    if {[llength [dict get $data resistance]]} {
+        lappend lines ""
+        lappend lines "# wire NAME R in ohm, of the RF paths in the wire network"
+        dict for {name value} [dict get $data resistance] {
+            lappend lines [format "wire %-8s %.4f" $name $value]
+        }
+    }
     set channel [open $output w]
     puts $channel [join $lines \n]
     close $channel
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 3} {
-        puts stderr "usage: tclsh tools/lna_parasitics.tcl NETLIST SPIRALS OUTPUT"
+    set arguments $::argv
+    set pex 0
+    if {[lindex $arguments 0] eq "--pex"} {
+        set pex 1
+        set arguments [lrange $arguments 1 end]
+    }
+    if {[llength $arguments] != 3} {
+        puts stderr "usage: tclsh tools/lna_parasitics.tcl ?--pex? NETLIST SPIRALS OUTPUT"
         exit 1
     }
-    lassign $::argv netlist spirals output
+    lassign $arguments netlist spirals output
     if {[catch {
         if {![file isfile $netlist]} {
             error "no netlist $netlist"
         }
-        parasitics::write [parasitics::read $netlist $spirals] $netlist $output
+        parasitics::write [parasitics::read $netlist $spirals $pex] $netlist $output
     } message]} {
         puts stderr "lna_parasitics.tcl: $message"
         exit 1
