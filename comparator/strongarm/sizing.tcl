@@ -36,8 +36,26 @@ namespace eval sizing {
     # saturated at every point is taken
     variable load   {device nfet_01v8 length 4 widths {1.0 1.2 1.4 1.6 2.0}}
 
-    # latch input pair, the only latch pair whose offset the sizing predicts
-    variable latch  {device nfet_01v8 finger 2 length 0.5 fingers 2}
+    # latch input pair, the only latch pair whose offset the sizing predicts.
+    # At L = 0.5 um the decision time at ss, 1.62 V was 0.955 ns against the
+    # stretch row's 1 ns; L = 0.3 um gives 0.70 ns for about 0.6 mV more
+    # sigma.
+    variable latch  {device nfet_01v8 finger 2 length 0.3 fingers 2}
+
+    # The rest of the latch and the output latch, in um. The clock device
+    # and the NOR gates were doubled from 4 um and 2 / 0.5 um for the same
+    # decision time.
+    variable logic {
+        clock_width   8
+        cross_width   2
+        cross_length  0.3
+        reset_width   1
+        logic_length  0.15
+        buffer_nwidth 0.5
+        buffer_pwidth 1
+        nor_nwidth    1
+        nor_pwidth    4
+    }
 
     variable vcm    0.7
     variable delta  1e-3
@@ -446,6 +464,7 @@ proc sizing::write_output {path resistor width records prediction headroom} {
     variable bias
     variable load
     variable latch
+    variable logic
     variable sigma_budget
     variable nominal_budget
     variable pair_budget
@@ -480,6 +499,9 @@ proc sizing::write_output {path resistor width records prediction headroom} {
         [format "%-18s= %s" input_finger_um [dict get $latch finger]] \
         [format "%-18s= %s" input_length_um [dict get $latch length]] \
         [format "%-18s= %s" input_fingers   [dict get $latch fingers]] \
+        "" \
+        "# rest of the latch and the output latch" \
+        {*}[lmap {name value} $logic {format "%-18s= %s" ${name}_um $value}] \
         "" \
         "# operating points of the chosen preamp: process, vdd, temp, tail current, tail Vds," \
         "# pair Vsd, output common mode, pair gm, pair gds, load gm, load gds, differential gain" \

@@ -19,17 +19,17 @@
 .param bias_finger    = 4
 .param bias_length    = 1
 .param rbias_segment  = 12.435
-.param clock_width    = 4
+.param clock_width    = 8
 .param input_finger   = 2
-.param input_length   = 0.5
+.param input_length   = 0.3
 .param cross_width    = 2
 .param cross_length   = 0.3
 .param reset_width    = 1
 .param logic_length   = 0.15
 .param buffer_nwidth  = 0.5
 .param buffer_pwidth  = 1
-.param nor_nwidth     = 0.5
-.param nor_pwidth     = 2
+.param nor_nwidth     = 1
+.param nor_pwidth     = 4
 
 * -----------------------------------------------------------------------------
 * Bias: lvt diode on a res_xhigh_po serpentine, tail at twice its current
@@ -85,8 +85,9 @@ xrsp    stack_p  clk      vdd  vdd  sky130_fd_pr__pfet_01v8     w={reset_width} 
 * Output latch
 * -----------------------------------------------------------------------------
 * The inverters are both low at every clock edge, so each latch node sees the
-* same load whatever the last decision was. Driving the NOR latch from the
-* latch nodes directly gave 3.1 mV of hysteresis.
+* same load whatever the last decision was. An output latch driven from the
+* latch nodes directly held 3.1 mV of hysteresis in a trial, because its
+* gate capacitance follows the last decision.
 
 xbpp    set_p    latch_p  vdd  vdd  sky130_fd_pr__pfet_01v8     w={buffer_pwidth} l={logic_length}
 xbpn    set_p    latch_p  vss  vss  sky130_fd_pr__nfet_01v8     w={buffer_nwidth} l={logic_length}

@@ -111,6 +111,24 @@ proc compbench::clock {fclk} {
     ]
 }
 
+# PWL points of a source that only sets time points: one every step for span
+# after each of the given times. ngspice interpolates a crossing or a peak
+# between time points, and left alone it steps about 100 ps across the
+# output edges, which read the decision time of a test comparator 30 ps long.
+proc compbench::time_grid {times {span 1.2e-9} {step 10e-12}} {
+    set points {}
+    set count [expr {int(round($span / $step))}]
+    foreach start [lsort -real $times] {
+        for {set index 0} {$index <= $count} {incr index} {
+            lappend points [format %.9g [expr {$start + $index * $step}]] 0
+        }
+    }
+    if {![llength $points]} {
+        error "no time for the time grid"
+    }
+    return [join $points " "]
+}
+
 proc compbench::op_bounds {vdd} {
     variable current_max
     variable margin

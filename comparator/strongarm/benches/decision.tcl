@@ -36,6 +36,22 @@ proc decisionbench::waveform {vcm sign period} {
     return [list [lindex $level 0] [join $points " "]]
 }
 
+# Start of the clock edge of every cycle that turns the outputs over.
+proc decisionbench::edges {period} {
+    variable pattern
+    set times {}
+    set previous 0
+    set cycle 0
+    foreach bit $pattern {
+        incr cycle
+        if {$bit != $previous} {
+            lappend times [expr {($cycle - 0.5) * $period}]
+        }
+        set previous $bit
+    }
+    return $times
+}
+
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
@@ -109,6 +125,7 @@ proc decisionbench::main {arguments} {
     dict set values VINN  $vinn
     dict set values PWLP  $pwlp
     dict set values PWLN  $pwln
+    dict set values GRID  [compbench::time_grid [edges $period]]
     dict set values TSTEP [format %.6g [expr {$period / 100}]]
     dict set values STOP  [format %.6g [expr {[llength $pattern] * $period}]]
 

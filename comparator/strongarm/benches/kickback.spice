@@ -20,6 +20,10 @@ rsrcn   source_n inn @RSOURCE@
 cloadp  outp    0   @CLOAD@
 cloadn  outn    0   @CLOAD@
 
+* time points every 10 ps after each clock edge
+vtiming timing  0   dc 0 pwl(@GRID@)
+rtiming timing  0   1k
+
 * The output latch has two stable states and a third one between them,
 * which an operating point can find; this one starts it low.
 .nodeset v(outp)=0 v(outn)=@VDD@

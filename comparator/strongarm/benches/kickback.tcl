@@ -65,6 +65,11 @@ proc kickbackbench::main {arguments} {
     dict set values VSOURCEP [expr {$vcm + $offset}]
     dict set values VSOURCEN [expr {$vcm - $offset}]
     dict set values RSOURCE  $source
+    set edges {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        lappend edges [expr {($cycle + 0.5) * $period}] [expr {($cycle + 1) * $period - [dict get $clock edge]}]
+    }
+    dict set values GRID     [compbench::time_grid $edges]
     dict set values TSTEP    [format %.6g [expr {$period / 100}]]
     dict set values STOP     [format %.6g [expr {$cycles * $period}]]
 
