@@ -97,7 +97,7 @@ proc decisionbench::figures {rows vdd period early} {
         set previous $expected
     }
     if {$rises < 2 || $falls < 2} {
-        error "only $rises rising and $falls falling output edges were timed"
+        error "only $rises rising and $falls falling output edges were timed ($wrong of [llength $pattern] decisions wrong)"
     }
     return [dict create wrong $wrong t [tcl::mathfunc::max {*}$times]]
 }

@@ -82,7 +82,8 @@ proc offsetbench::search {records vdd range steps codes} {
     foreach record [lrange $records 0 1] expected [list $low $high] {
         if {abs([dict get $record code] - $expected * $codes / $range) > 1e-6} {
             error [format "step %d put %.6f mV at the input, expected %.6f mV" \
-                [dict get $record step] [expr {1e3 * [dict get $record vd]}] [expr {1e3 * $expected}]]
+                [dict get $record step] [expr {1e3 * [dict get $record code] * $range / $codes}] \
+                [expr {1e3 * $expected}]]
         }
         lappend ends [step_decision $record $vdd]
     }
@@ -98,7 +99,8 @@ proc offsetbench::search {records vdd range steps codes} {
         set middle [expr {($low + $high) / 2.0}]
         if {abs([dict get $record code] - $middle * $codes / $range) > 1e-6} {
             error [format "step %d put %.6f mV at the input, the search expected %.6f mV" \
-                [dict get $record step] [expr {1e3 * [dict get $record vd]}] [expr {1e3 * $middle}]]
+                [dict get $record step] [expr {1e3 * [dict get $record code] * $range / $codes}] \
+                [expr {1e3 * $middle}]]
         }
         if {[step_decision $record $vdd]} {
             set high $middle
