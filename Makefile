@@ -21,14 +21,14 @@ endif
 
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH   := tclsh
-CONFIGS := primitives lna
+CONFIGS := primitives lna comparator
 LIBRARY := $(wildcard lib/*.tcl)
 LNA_LAYOUT := lna/layout.tcl lna/write_gds.tcl lna/sizes.tcl lna/sizing.out lna/lna.spice lna/bias.spice
 
 # guard rings: top cell of build/gds/TOP.gds, device, ring net
 RINGS   := crescent_ring_crescent_mos_n_w5_nf8_l0p15,cell:crescent_mos_n_w5_nf8_l0p15,B
 
-.PHONY: all build layouts check-tests check-spiral check-rings check-keepout pex lna-parasitics lna-schematic lna-figure signoff test clean
+.PHONY: all build layouts check-tests check-spiral check-rings check-keepout check-offset-prediction pex lna-parasitics lna-schematic lna-figure comparator-sizing signoff test clean
 
 all: build signoff
 
@@ -114,6 +114,11 @@ lna-schematic:
 lna-figure: build/gds/lna.gds
 	$(PYTHON_EXE) tools/render_layout.py build/gds/lna.gds lna doc/lna_layout.png 900 500
 
+# The comparator's sizing. Not part of the build: sizing.out is committed,
+# and tests/comparator_sizing.test holds a fresh run and the schematic to it.
+comparator-sizing:
+	$(TCLSH) comparator/strongarm/sizing.tcl
+
 # -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
@@ -123,7 +128,13 @@ signoff: build
 	    signoff run signoff/$$config.toml || exit 1; \
 	done
 
-test: check-tests check-spiral check-rings check-keepout signoff
+# The offset sigma that the comparator's sizing predicts against the
+# Monte Carlo of its signoff run.
+check-offset-prediction: signoff
+	python3 tools/offset_prediction.py --sizing comparator/strongarm/sizing.out \
+	    --values build/signoff/comparator/spec/values.csv
+
+test: check-tests check-spiral check-rings check-keepout signoff check-offset-prediction
 
 clean:
 	rm -rf build
