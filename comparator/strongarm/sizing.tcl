@@ -503,7 +503,7 @@ proc sizing::write_output {path resistor width records prediction headroom} {
         "# rest of the latch and the output latch" \
         {*}[lmap {name value} $logic {format "%-18s= %s" ${name}_um $value}] \
         "" \
-        "# operating points of the chosen preamp: process, vdd, temp, tail current, tail Vds," \
+        "# operating points of the chosen preamp: process, vdd, temp, current of each side, tail Vds," \
         "# pair Vsd, output common mode, pair gm, pair gds, load gm, load gds, differential gain" \
     ]
     foreach record $records {
