@@ -149,8 +149,16 @@ The table lists every finding with its current status.
        assertion at ss, 1.62 V and -40 degC, and an offset bench that fails
        when a step did not reset and resolve. The ``mos`` primitive already
        takes pfet_01v8_lvt with a 0.35 um minimum length.
-     - The comparator sizing test, the offset bench's tests and the slow and
-       cold crossing. Not yet built (``comparator:*``, ``own:crossings``).
+     - ``comparator/strongarm/sizing.tcl`` asserts the tail Vds and reads
+       0.214 V at ss, 1.62 V, -40 degC; ``tests/comparator_sizing.test``
+       holds the assertion at 0.15 and 0.1499 V. The pair is pfet_01v8_lvt
+       at L = 1 um with 64 um2 a device, and the diode loads put the latch
+       input at 0.86 to 1.0 V. The offset bench fails a step that did not
+       reset and resolve (``tests/comparator_benches.test``). The slow and
+       cold crossing ran once on the schematic (``doc/comparator.md``
+       section 5); the crossing study stays open (``own:crossings``).
+       The loads give a preamp gain of 2.7 to 3.6, not the planned 5,
+       because a gain of 5 leaves the pair no Vsd at ff, 85 degC, 1.62 V.
    * - 10
      - The binding offset row is mean plus and minus 3 sigma within 24 mV. With
        3 mV of nominal offset sigma must stay under 7 mV, and a 40-sample
@@ -158,8 +166,14 @@ The table lists every finding with its current status.
      - medium
      - A budget of 5.5 mV RSS sigma and 1.5 mV nominal offset for both
        comparators.
-     - The offset rows at 40 samples and ``make mc-full`` at 500. Not yet
-       built (``comparator:*``, ``comparator_ct:*``, ``own:mc-full``).
+     - The StrongARM sizing predicts an RSS sigma of 2.96 mV and asserts the
+       5.5 mV budget; on the schematic the 40-sample sigma reads 3.05 mV and
+       the nominal offset at most 0.072 mV over the nine points
+       (``signoff run signoff/comparator.toml`` at commit 3d4892a), and
+       ``make check-offset-prediction`` holds the two sigmas within 35 %.
+       The rows wait for the layout (``comparator:spec:*``), the
+       continuous-time comparator is not built (``comparator_ct:*``) and
+       ``make mc-full`` is not run (``own:mc-full``).
    * - 11
      - The offset bench runs 98 times and the rf bench 76 times in
        ``signoff run``. At 3.4 s for each ngspice start and 1.5 s for each
@@ -174,8 +188,10 @@ The table lists every finding with its current status.
        4.7 s on one core, of which the kit's library load is about 4.4 s.
        With the LNA laid out, ``.ci/run`` pinned to two cores took 14 min
        20 s at commit b0fd695 (the LNA's spec check 600 s), and one rf run
-       on the extracted netlist takes 11.5 s on one core. Open while
-       benches are added.
+       on the extracted netlist takes 11.5 s on one core. One offset run of
+       the comparator on its schematic, all 18 search steps in one ngspice
+       process, takes 2.6 to 3.1 s on one core (commit 3d4892a); the
+       extracted run waits for the layout. Open while benches are added.
    * - 12
      - The fallback offset search spans only the 24 mV of the row's limit. A
        sample with a 60 mV offset resolves normally and reads about 24 mV.
@@ -187,8 +203,10 @@ The table lists every finding with its current status.
        tries both ends first and exits non-zero unless they give opposite
        decisions, so a sample outside the range fails instead of reading as
        the end of the range.
-     - The offset bench's tests with a known offset of 60 mV and one beyond
-       the range. Not yet built (``comparator:*``).
+     - The offset bench searches +-100 mV in 16 steps after both ends, and
+       ``tests/comparator_benches.test`` reads known offsets of 7 and 60 mV
+       within 0.1 mV and fails offsets of +150 and -150 mV and swapped
+       outputs. Covered for the StrongARM comparator.
    * - 13
      - Found while drawing the spiral, not by a review. Magic 8.3.629 gives a
        res_generic_m5 body that holds a slope -1 diagonal a negative width and

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-crescent-cells is a library of layout primitives for SKY130 (sky130A), written as Magic Tcl procedures in the package `crescent`. Each procedure draws one parameterised cell and writes it to its own `.mag` file, and Magic writes the GDS. The library is to be proved on a 2.4 GHz cascode LNA and on the StrongARM and continuous-time comparators of a wake-up receiver, each block drawn only from the primitives, clean in the kit's DRC and in LVS, and meeting its specification after extraction over corners and mismatch. So far the primitives' test cells are clean in DRC and LVS and meet their rows after extraction, and the LNA is laid out whole, clean in DRC and LVS, and meets every row after `signoff`'s extraction with "c". Neither comparator is built yet.
+crescent-cells is a library of layout primitives for SKY130 (sky130A), written as Magic Tcl procedures in the package `crescent`. Each procedure draws one parameterised cell and writes it to its own `.mag` file, and Magic writes the GDS. The library is to be proved on a 2.4 GHz cascode LNA and on the StrongARM and continuous-time comparators of a wake-up receiver, each block drawn only from the primitives, clean in the kit's DRC and in LVS, and meeting its specification after extraction over corners and mismatch. So far the primitives' test cells are clean in DRC and LVS and meet their rows after extraction, and the LNA is laid out whole, clean in DRC and LVS, and meets every row after `signoff`'s extraction with "c". The StrongARM comparator is sized and meets every row on its schematic, and is not laid out yet. The continuous-time comparator is not built yet.
 
 The primitives built so far are listed below. A cell is named from its parameters, for example `crescent_mos_n_w5_nf8_l0p15`.
 
@@ -36,7 +36,22 @@ The worst figure of each row over the nine binding points after extraction is li
 | mc_yield | at least 0.95 | 1 (40 of 40) | tt, 1.62 V |
 | iip3 (stretch) | at least -10 dBm | -1.65 dBm | ss |
 
-## 3. Use
+## 3. StrongARM comparator
+
+The comparator is a pfet_01v8_lvt preamp on NMOS diode loads, a StrongARM latch and a NOR output latch behind two inverters, described in `doc/comparator.md`. `comparator/strongarm/sizing.tcl` sizes it from ngspice operating points and the kit's mismatch terms and writes `sizing.out`, and `comparator/strongarm/strongarm.spice` is the hand-written schematic. The `offset`, `decision` and `kickback` benches in `comparator/strongarm/benches/` are proved on behavioural comparators with known figures. `signoff/comparator.toml` runs every row on the schematic until the layout exists.
+
+The worst figure of each row on the schematic is listed below, from `signoff run signoff/comparator.toml` at commit 3d4892a.
+
+| row | limit | worst on the schematic | where |
+|---|---|---|---|
+| offset (mean +- 3 sigma of 40 samples) | within +-24 mV | -9.05 to +9.26 mV | tt, 1.62 V |
+| offset_sigma | at most 8 mV | 3.05 mV | tt, 1.62 V |
+| offset_nominal | within +-3 mV | -0.072 to +0.072 mV | nine points |
+| decisions | 0 wrong | 0 | nine points |
+| decision_time (stretch) | at most 1 ns | 0.696 ns | ss, 1.62 V |
+| kickback (stretch) | at most 5 mV | 2.41 mV | ff, 1.98 V |
+
+## 4. Use
 
 A procedure is called inside Magic after the package is loaded.
 
@@ -59,7 +74,7 @@ puts [crescent::mim_array_capacitance {rows 3 columns 3 w 10 l 10}]
 
 Every model reads its coefficients through one reader of the kit's ngspice library (`models/kit_models.tcl`). It reads a `.lib` section with the files that it includes at any depth, each file once and in ngspice's order, and drops comments as ngspice 45 does, from each physical line before the `+` lines are joined. `crescent::kit_model_library` names another library file in place of the kit's.
 
-## 4. Set-up and commands
+## 5. Set-up and commands
 
 The tools come with the machine image, and `PDK_ROOT` must hold sky130A.
 
@@ -78,14 +93,14 @@ Two commands do all the work on a fresh machine.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and GDS from source and runs `signoff run` on every configuration |
-| `make test` | builds, runs the own tests (`tclsh tests/all.tcl`), `make check-spiral`, `make check-rings` and `make check-keepout`, and then `signoff run` on every configuration |
+| `make test` | builds, runs the own tests (`tclsh tests/all.tcl`), `make check-spiral`, `make check-rings` and `make check-keepout`, then `signoff run` on every configuration and `make check-offset-prediction` |
 | `make pex` | writes the own R and C netlist `build/pex/lna.spice` and its spiral list from `build/gds/lna.gds` |
 
-`make check-keepout` runs the spiral keep-out check on the built LNA. `make lna-parasitics` writes the layout's C for the sizing, `make lna-schematic` runs the LNA rows on the schematic and `make lna-figure` renders the floorplan; none of them is part of the build.
+`make check-keepout` runs the spiral keep-out check on the built LNA, and `make check-offset-prediction` holds the comparator's predicted offset sigma (`sizing.out`) within 35 % of the Monte Carlo sigma of its sign-off run (`tools/offset_prediction.py`). `make comparator-sizing` rewrites the comparator's `sizing.out`. `make lna-parasitics` writes the layout's C for the sizing, `make lna-schematic` runs the LNA rows on the schematic and `make lna-figure` renders the floorplan; none of them is part of the build.
 
 `.ci/run` runs `make test` and prints `signoff/pending`. Magic 8.3 crashes when HOME is unset, so the Makefile gives it the scratch folder `build/home` in that case, and the test runner reports a Magic run that ends on a signal as a crash. The Makefile also sets `PYTHON_EXE` to `python3` when it is unset, as under `env -i`, and the ring check's tests run the check with `$PYTHON_EXE`.
 
-## 5. Sign-off
+## 6. Sign-off
 
 Each design has a configuration `signoff/NAME.toml` that includes the locked specification `signoff/NAME.limits.toml`, copied unchanged. `signoff run` runs the kit's DRC decks, LVS, extraction and the benches on the extracted netlists. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
 
@@ -105,13 +120,13 @@ A layer that does not close counts one gap for each piece that it leaves along t
 
 `make check-rings` runs the check on every entry of `RINGS` in the Makefile. So far that is the primitives' ring cell, `crescent_ring_crescent_mos_n_w5_nf8_l0p15` around `crescent_mos_n_w5_nf8_l0p15` on net B.
 
-## 6. Sign-off exceptions
+## 7. Sign-off exceptions
 
 One row is open because of the extraction tool. Magic 8.3.629, which `signoff` extracts with, gives a res_generic_m5 body that holds a slope -1 diagonal a negative width and about twice its length. The spiral therefore draws those diagonals as plain met5, and the extracted resistor holds about 76 % of the winding. The spiral_r row, which compares the extracted resistance with the model's whole series R, reads about -24 % and stays in `signoff/pending` with a reason starting `tool:`. `make check-spiral` stands in for it and holds the extracted pieces to the model's resistance of the same pieces within the row's 10 %.
 
 Magic's resistance extraction ("rc") stops with a segmentation fault on a cell that holds rm5, so the spiral cells are extracted with "c". Blocks with spirals get the project's own R and C netlist instead, made by `make pex` (`tools/pex.tcl`, described in `doc/pex.md`): the windings are erased, the rest is extracted with extresist for R and plainly for C, and each spiral is added as its res_generic_m5 with the model's capacitance placed once. The LNA is still signed off on `signoff`'s "c" extraction, and `own:pex` stays open until it is signed off on the own netlist. The LNA layout also works around a random crash of Magic's full DRC beside tall MiM arrays and a GDS writer fault that drops res_xhigh_po's implant; `doc/lna_layout.md` section 8 lists them. One test case, lna-sizing-4, fails with the re-centred sizing and is kept as the listed miss `own:misses:lna-sizing-4`.
 
-## 7. Repository
+## 8. Repository
 
 The table gives the folders.
 
@@ -122,7 +137,8 @@ The table gives the folders.
 | `netlist/` | the package `crescent_netlist` (the spiral netlist editor) and `crescent_pex` (the merge of the own R and C extraction) |
 | `primitives/` | `build.tcl` (test instances), `cells/` (LVS schematics), `benches/` |
 | `lna/` | sizing, schematic, bias network, bias study, benches and layout of the LNA |
-| `tools/` | own checks (`spiral_keepout.py`, `ring_check.py`), the own extraction (`pex.tcl`, `pex_magic.tcl`), the layout's C for the sizing (`lna_parasitics.tcl`), table generators and the layout picture |
+| `comparator/strongarm/` | sizing, schematic and benches of the StrongARM comparator |
+| `tools/` | own checks (`spiral_keepout.py`, `ring_check.py`, `offset_prediction.py`), the own extraction (`pex.tcl`, `pex_magic.tcl`), the layout's C for the sizing (`lna_parasitics.tcl`), table generators and the layout picture |
 | `signoff/` | configurations, locked limits files and `pending` |
 | `tests/` | tcltest files, Magic test scripts, pytest files and `cases/` (inputs written here) |
 | `doc/` | `design_review.rst` and reports |
