@@ -191,7 +191,10 @@ The table lists every finding with its current status.
        on the extracted netlist takes 11.5 s on one core. One offset run of
        the comparator on its schematic, all 18 search steps in one ngspice
        process, takes 2.6 to 3.1 s on one core (commit 3d4892a); the
-       extracted run waits for the layout. Open while benches are added.
+       extracted run waits for the layout. With the comparator signed off
+       on its schematic, ``.ci/run`` pinned to two cores took 12 min 0 s on
+       a clean clone at commit f1b608e (the comparator's spec check 162 s).
+       Open while benches are added.
    * - 12
      - The fallback offset search spans only the 24 mV of the row's limit. A
        sample with a 60 mV offset resolves normally and reads about 24 mV.

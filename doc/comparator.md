@@ -84,7 +84,7 @@ The testbenches are listed below.
 | `decision` | one transient of 16 cycles of +10 and -10 mV (1 0 0 1 1 0 1 0 0 0 1 1 1 0 1 0), each input changing a quarter period into the reset | `wrong`; `t_ns`, the longest time from the clock's crossing of vdd / 2 to the later of the two outputs' crossings, over the ten cycles that turn the outputs over |
 | `kickback` | one transient of three cycles with 5 mV either side of the common mode, each input driven through 10 kohm | `kick_mv`, the largest departure of either input from its source |
 
-The offset bench fails when the two ends decide alike (the offset lies outside +-100 mV) or the wrong way round, and when any step's latch nodes are not both above 0.9 vdd at the end of a reset, are not 0.8 vdd apart at the end of an evaluation, or leave outputs that are not above 0.9 and under 0.1 vdd in agreement with them. The second cycle of a step decides. Each step's input is echoed as a code of 2^15 to the end of the range, because `echo` keeps six digits, and the bench checks that every step lies at the middle of the range that the decisions before it left. The decision bench fails when fewer than two rising and two falling output edges were timed. A cycle whose outputs are no decision counts as wrong. The decision and kickback decks hold a source that sets a time point every 10 ps for 1.2 ns after each timed clock edge; left alone, ngspice stepped about 100 ps across the output edges and read the known delay of section 4 30 ps long.
+The offset bench fails when the two ends decide alike (the offset lies outside +-100 mV) or the wrong way round, and when any step's latch nodes are not both above 0.9 vdd at the end of a reset, are not 0.8 vdd apart at the end of an evaluation, or leave outputs that are not above 0.9 and under 0.1 vdd in agreement with them. The second cycle of a step decides. Each step's input is echoed as a code of 2^15 to the end of the range, because `echo` keeps six digits, and the bench checks that every step lies at the middle of the range that the decisions before it left. The operating point of the supply ramp ignores the deck's `.nodeset`, so on that path the output latch starts at its metastable point. On the nominal schematic, which is exactly symmetric, the step at exactly 0 mV then stays unresolved and the run fails; this was seen in a trial run of the ramp path at ff, 1.62 V, 85 degC, and no run of the sign-off took that path (all 61 held their bounds at the first operating point). The decision bench fails when fewer than two rising and two falling output edges were timed. A cycle whose outputs are no decision counts as wrong. The decision and kickback decks hold a source that sets a time point every 10 ps for 1.2 ns after each timed clock edge; left alone, ngspice stepped about 100 ps across the output edges and read the known delay of section 4 30 ps long.
 
 ## 4. Proof and figures
 
@@ -140,4 +140,4 @@ The three benches were run once on the schematic, outside CI, at two crossings w
 
 The kickback at ff, 85 degC comes within 0.06 mV of the stretch row's 5 mV. The Monte Carlo was not run at the crossings, and the crossing study as a whole is still open.
 
-One offset run of a Monte Carlo sample at tt, 1.62 V on the schematic took 2.6 to 3.1 s on one core (three runs, `taskset -c 5`), all 18 steps in one ngspice process. The whole `signoff run signoff/comparator.toml` (49 offset, 9 decision and 3 kickback runs) took 48 s on four cores.
+One offset run of a Monte Carlo sample at tt, 1.62 V on the schematic took 2.6 to 3.1 s on one core (three runs, `taskset -c 5`), all 18 steps in one ngspice process. The whole `signoff run signoff/comparator.toml` (49 offset, 9 decision and 3 kickback runs) took 48 s on four cores. `.ci/run` on a clean clone at commit f1b608e, under `env -i` and pinned to two cores (`taskset -c 4,5`), took 12 min 0 s and ended with SIGNOFF OPEN for `comparator` (only the four rows of section 4 open), 162 s of it in the comparator's spec check.
