@@ -521,7 +521,7 @@ namespace eval lnalayout {
     variable row_space   0.6
 
     variable n_rows {xmsi xmsd xmr xmc xmn2_4 xmn2_3 xmn2_2 xmn2_1 xmn1_4 xmn1_3 xmn1_2 xmn1_1}
-    variable p_rows {xmsu_4 xmsu_3 xmsu_2 xmsu_1 xmp2 xmp1 xmp3_8 xmp3_7 xmp3_6 xmp3_5 xmp3_4 xmp3_3 xmp3_2 xmp3_1}
+    variable p_rows {xmsu_4 xmsu_3 xmsu_2 xmsu_1 xmp2 xmp1 xmp3_9 xmp3_8 xmp3_7 xmp3_6 xmp3_5 xmp3_4 xmp3_3 xmp3_2 xmp3_1}
 }
 
 # Track boxes of a set: net -> {x1 x2}, from x0 eastwards.
@@ -1039,16 +1039,14 @@ proc lnalayout::draw_ports {sizes cells core rf top} {
         dict set supplies $net $box
     }
 
-    # output stabiliser beside rfout near the edge: its rfout pad joins the
-    # port wire on m3, its vss pad the vss port wire on m4
+    # output stabiliser east of rfout near the edge: its rfout pad joins the
+    # port wire on m3, its vss pad the vss wires on m4 across it
     set stab_cell [dict get $cells stab]
     set stab_chain [chain [lnasizes::serpentines [dict get $sizes lna]] rfout vss]
-    set stab_bounds [crescent::bounds $stab_cell]
-    set stab_width [expr {[lindex $stab_bounds 2] - [lindex $stab_bounds 0]}]
-    set stab [place $stab_cell [expr {[lindex $rfout 0] - 4.0 - $stab_width}] [expr {$edge - 20.0}] {} xrstab]
+    set stab [place $stab_cell [expr {[lindex $rfout 2] + 4.0}] [expr {$edge - 20.0}] {} xrstab]
     set pad [port_box $stab [chain_pad $stab_chain rfout]]
     stack m1 m3 $pad
-    rect m3 [lindex $pad 0] [lindex $pad 1] [lindex $rfout 0] [lindex $pad 3]
+    rect m3 [lindex $rfout 2] [lindex $pad 1] [lindex $pad 2] [lindex $pad 3]
     set pad [port_box $stab [chain_pad $stab_chain vss]]
     stack m1 m4 $pad
     # the bias block's vss wire ends at the stabiliser's feed; the port is
