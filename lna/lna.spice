@@ -18,15 +18,15 @@
 .param m1_length   = 0.15
 .param m1_fingers  = 100
 .param lg_width    = 10
-.param lg_length   = 1782.28
+.param lg_length   = 1772.30
 .param ls_width    = 10
-.param ls_length   = 606.76
+.param ls_length   = 615.43
 .param ld_width    = 10
 .param ld_length   = 1543.68
 .param cin_unit    = 10
 .param cin_units   = 20
-.param cadd_unit   = 20.375
-.param cout_unit   = 16.61
+.param cadd_unit   = 20.32
+.param cout_unit   = 16.645
 .param rbias_seg   = 2.115
 .param cdec_unit   = 20
 .param cdec_units  = 16
