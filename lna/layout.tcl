@@ -18,9 +18,6 @@ namespace eval lnalayout {
     variable cin_rise  88.0
     variable cout_rise 90.0
 
-    # vss return from Ls to the port, um
-    variable return_width 6.0
-
     # M1 and M2 rows
     variable max_row_fingers 33
     variable core_strap      1.0
@@ -842,7 +839,6 @@ proc lnalayout::bias_block {sizes} {
 
 proc lnalayout::draw_top {sizes cells core rf} {
     variable rf_width
-    variable return_width
     variable cap_bus
     variable cin_rise
     variable cout_rise
@@ -926,8 +922,7 @@ proc lnalayout::draw_top {sizes cells core rf} {
         stack m1 m4 $pad
         set east [expr {max($east, [lindex $pad 2])}]
     }
-    set return_x [expr {[lindex [dict get $bias_place bounds] 2] + 1.5}]
-    rect m4 [lindex $land_x 0] $by1 [expr {$return_x + $return_width}] $by2
+    rect m4 [lindex $land_x 0] $by1 [expr {max($east, [lindex $pin_x(vss) 1])}] $by2
 
     # vdd: the band on met5 east to Ld's lead, which rises to meet it
     set vdd_end [port_box $ld A]
@@ -997,7 +992,7 @@ proc lnalayout::draw_top {sizes cells core rf} {
     rect m4 [lindex $pad 0] [lindex $g1 3] [lindex $pad 2] [lindex $pad 3]
 
     return [dict create bias $bias_place ccas $ccas_stack cb1 $cb1 cin $cin_stack cout $cout cdec $cdec_stack \
-        rb $rb band [array get band] vss_strap $vss_strap return_x $return_x d2 $d2 vdd_end $vdd_end]
+        rb $rb band [array get band]]
 }
 
 # Ports up to the top edge, and labels on the inner RF nets.
@@ -1033,90 +1028,32 @@ proc lnalayout::draw_ports {sizes cells core rf top} {
         set top_y [lindex [dict get $bias bounds] 3]
         rect m3 $px1 [expr {$top_y - 1.0}] $px2 [expr {$top_y + 2.0}]
         set box [list [expr {($px1 + $px2) / 2.0 - 2.5}] [expr {$top_y + 2.0}] [expr {($px1 + $px2) / 2.0 + 2.5}] $edge]
-        if {$net eq "vdd"} {
-            rect m3 {*}$box
-        }
+        rect m3 {*}$box
         dict set supplies $net $box
     }
 
-    # output stabiliser east of rfout near the edge: its rfout pad joins the
-    # port wire on m3, its vss pad the vss wires on m4 across it
+    # output stabiliser beside rfout near the edge: its rfout pad joins the
+    # port wire on m3, its vss pad the vss port wire on m4
     set stab_cell [dict get $cells stab]
     set stab_chain [chain [lnasizes::serpentines [dict get $sizes lna]] rfout vss]
-    set stab [place $stab_cell [expr {[lindex $rfout 2] + 4.0}] [expr {$edge - 20.0}] {} xrstab]
+    set stab_bounds [crescent::bounds $stab_cell]
+    set stab_width [expr {[lindex $stab_bounds 2] - [lindex $stab_bounds 0]}]
+    set stab [place $stab_cell [expr {[lindex $rfout 0] - 4.0 - $stab_width}] [expr {$edge - 20.0}] {} xrstab]
     set pad [port_box $stab [chain_pad $stab_chain rfout]]
     stack m1 m3 $pad
-    rect m3 [lindex $rfout 2] [lindex $pad 1] [lindex $pad 2] [lindex $pad 3]
+    rect m3 [lindex $pad 0] [lindex $pad 1] [lindex $rfout 0] [lindex $pad 3]
     set pad [port_box $stab [chain_pad $stab_chain vss]]
     stack m1 m4 $pad
-    # the bias block's vss wire ends at the stabiliser's feed; the port is
-    # on the return from Ls
-    set vss_box [lreplace [dict get $supplies vss] 3 3 [lindex $pad 3]]
-    rect m3 {*}$vss_box
+    set vss_box [dict get $supplies vss]
     rect m4 [lindex $vss_box 0] [lindex $pad 1] [lindex $pad 2] [lindex $pad 3]
     stack m3 m4 [list [lindex $vss_box 0] [lindex $pad 1] [lindex $vss_box 2] [lindex $pad 3]]
 
-    set vss_port [vss_return $top $edge [lindex $pad 1] [lindex $pad 3]]
-    vdd_return $top $edge [dict get $supplies vdd]
-
     foreach {name role box} [list rfin m4 $rfin rfout m3 $rfout \
-            vdd m3 [dict get $supplies vdd] vss m3 $vss_port] {
+            vdd m3 [dict get $supplies vdd] vss m3 [dict get $supplies vss]] {
         lassign $box x1 y1 x2 y2
         crescent::pin $name $role $x1 [expr {$y2 - 2.0}] $x2 $y2
     }
     return $edge
-}
-
-# Ls carries M1's whole current to ground, and every ohm between its far end
-# and the port lifts M1's source above the bias reference's. The return
-# leaves the strap on m3 above Cdec, runs east of the bias block to the
-# port, doubled on m4 above the d2 run, and takes the channel's vss band
-# on the way. The stabiliser's m4 feed (y1 to y2) joins it at the top.
-# Returns the port wire.
-
-proc lnalayout::vss_return {top edge feed_y1 feed_y2} {
-    variable return_width
-    variable rf_width
-    lassign [dict get $top vss_strap] sx1 sy1 sx2 sy2
-    set cdec_top [lindex [dict get $top cdec bounds] 3]
-    set band [dict get $top band]
-
-    # off the strap, over Cdec, to the riser; m3 and m4 together below the
-    # d2 run, which crosses on m4
-    set jog_y1 [expr {$cdec_top + 2.0}]
-    set jog_y2 [expr {$jog_y1 + $return_width}]
-    set x1 [dict get $top return_x]
-    set x2 [expr {$x1 + $return_width}]
-    set run_y1 [lindex [dict get $top d2] 1]
-    stack m3 m4 [list $sx1 $sy1 $sx2 $sy2]
-    rect m3 $sx1 $sy1 $sx2 $jog_y2
-    stack m3 m4 [list $sx1 $jog_y1 $x2 $jog_y2]
-    set riser [list $x1 $jog_y1 $x2 $edge]
-    rect m3 {*}$riser
-    stack m3 m4 [list $x1 $jog_y1 $x2 [expr {$run_y1 - 1.5}]]
-
-    # doubled on m4 from the channel up to the stabiliser's feed
-    lassign [dict get $band vss] by1 by2
-    rect m4 $x1 $by1 $x2 $feed_y2
-    stack m3 m4 [list $x1 $by1 $x2 [expr {$by1 + $return_width}]]
-    stack m3 m4 [list $x1 $feed_y1 $x2 $feed_y2]
-    return $riser
-}
-
-# vdd from the channel's met5 band, where Ld's lead takes it, straight up
-# over the vss return and west along the edge onto the port wire. The bias
-# block's own vdd track is 0.8 um wide and about 9 ohm long.
-proc lnalayout::vdd_return {top edge port} {
-    variable return_width
-    set x1 [dict get $top return_x]
-    set x2 [expr {$x1 + $return_width}]
-    lassign [dict get [dict get $top band] vdd] by1 by2
-    lassign $port px1 py1 px2 py2
-    set jog_y2 [expr {$edge - 4.0}]
-    set jog_y1 [expr {$jog_y2 - $return_width}]
-    rect m5 $x1 $by1 $x2 $jog_y2
-    rect m5 $px1 $jog_y1 $x2 $jog_y2
-    stack m3 m5 [list $px1 $jog_y1 $px2 $jog_y2]
 }
 
 # Labels on the inner nets, named as in the schematic.
