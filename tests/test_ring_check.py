@@ -31,11 +31,11 @@ def python():
     return value
 
 
-def run(gds, top=TOP, device=DEVICE, net="vss"):
+def run(gds, top=TOP, device=DEVICE, net="vss", extra=()):
     devices = [device] if isinstance(device, str) else device
     options = [word for name in devices for word in ("--device", name)]
     return subprocess.run(
-        [python(), str(SCRIPT), str(gds), top, *options, "--net", net],
+        [python(), str(SCRIPT), str(gds), top, *options, "--net", net, *extra],
         capture_output=True, text=True, check=False, cwd=ROOT,
     )
 
@@ -211,6 +211,80 @@ def test_device_not_named_by_kind_fails(cases, device):
 
 
 # -----------------------------------------------------------------------------
+# Device terminals on the ring net
+# -----------------------------------------------------------------------------
+# One terminal of a device is on the ring and the other is labelled out. The
+# device's body keeps the nets apart, and without it they are joined.
+
+@pytest.mark.parametrize("case", ["mos_apart", "poly_resistor", "mim_apart", "met5_resistor"])
+def test_device_between_nets_passes(cases, case):
+    result = run(cases / f"{case}.gds")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout) == {"ring_gaps": 0, "ring_enclosed": 1, "ring_closed": 1}
+    assert "top-cell labels vss\n" in result.stdout
+
+
+@pytest.mark.parametrize("case", ["mos_no_gate", "poly_no_marker", "mim_no_plate", "met5_no_marker"])
+def test_device_body_missing_joins_nets(cases, case):
+    result = run(cases / f"{case}.gds")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert figures(result.stdout) == {"ring_gaps": 0, "ring_enclosed": 1, "ring_closed": 0}
+    assert "fail: the ring joins vss to out\n" in result.stdout
+
+
+# -----------------------------------------------------------------------------
+# Bench mode and the extracted netlist
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, closed", [("closed", 1), ("tap_gap", 0), ("no_ring", 0), ("wrong_net", 0)])
+def test_bench_exits_zero_with_verdict(cases, case, closed):
+    result = run(cases / f"{case}.gds", extra=["--bench"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout)["ring_closed"] == closed
+
+
+def test_bench_fails_on_missing_gds(tmp_path):
+    result = run(tmp_path / "nokit.gds", extra=["--bench"])
+    assert result.returncode == 2
+    assert "ring_closed" not in result.stdout
+
+
+def test_bench_fails_on_missing_cell(cases):
+    result = run(cases / "closed.gds", device="cell:nocell", extra=["--bench"])
+    assert result.returncode == 2
+    assert "ring_closed" not in result.stdout
+
+
+@pytest.mark.parametrize("netlist", ["ring_netlist_good.spice", "ring_netlist_continued.spice"])
+def test_netlist_with_ring_port_passes(cases, netlist):
+    result = run(cases / "closed.gds", extra=["--netlist", str(ROOT / "tests" / "cases" / netlist)])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout)["ring_closed"] == 1
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("ring_netlist_no_port.spice", "vss is not a port of ring_case"),
+    ("ring_netlist_other_cell.spice", "has no subcircuit ring_case"),
+    ("nokit.spice", "cannot read netlist"),
+])
+def test_netlist_without_ring_port_fails(cases, netlist, message):
+    for extra in ([], ["--bench"]):
+        path = ROOT / "tests" / "cases" / netlist
+        result = run(cases / "closed.gds", extra=["--netlist", str(path), *extra])
+        assert result.returncode == 2, result.stdout + result.stderr
+        assert "ring_closed" not in result.stdout
+        assert message in result.stderr
+
+
+def test_garbled_netlist_fails(cases, tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_bytes(b"\xff\xfe.subckt ring_case vss\n")
+    result = run(cases / "closed.gds", extra=["--netlist", str(path), "--bench"])
+    assert result.returncode == 2
+    assert "ring_closed" not in result.stdout
+
+
+# -----------------------------------------------------------------------------
 # Layer numbers against the kit
 # -----------------------------------------------------------------------------
 
@@ -227,9 +301,9 @@ def test_layers_are_the_kits():
     result = subprocess.run(
         [python(), "-c",
          "import sys; sys.path.insert(0, 'tools'); import ring_check as r; "
-         "print(repr(({k: v for k, v in r.LAYERS.items()}, {k: v[0] for k, v in r.LABELS.items()})))"],
+         "print(repr((r.LAYERS, r.BODIES, {k: v[0] for k, v in r.LABELS.items()})))"],
         capture_output=True, text=True, check=True, cwd=ROOT,
     )
-    layers, labels = ast.literal_eval(result.stdout)
-    for name, numbers in {**layers, **labels}.items():
+    layers, bodies, labels = ast.literal_eval(result.stdout)
+    for name, numbers in {**layers, **bodies, **labels}.items():
         assert kit.get(name) == numbers, f"{name}: {numbers} here, {kit.get(name)} in the kit"

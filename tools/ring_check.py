@@ -3,9 +3,12 @@
 # =============================================================================
 # Usage, from the repository root:
 #   $PYTHON_EXE tools/ring_check.py GDS TOP --device KIND:NAME --net NET
+#       [--netlist SPICE] [--bench]
 #
 # Exit status 0 with ring_closed = 1, 1 with ring_closed = 0, and 2 for
-# input that cannot be read or a name that the layout does not hold.
+# input that cannot be read or a name that the layout does not hold. With
+# --bench an open ring exits 0 too, because signoff takes a command that
+# exits non-zero for a crash and judges the printed ring_closed itself.
 
 import argparse
 import os
@@ -38,6 +41,22 @@ LAYERS = {
     "met4":  (71, 20),
     "via4":  (71, 44),
     "met5":  (72, 20),
+    "capm":  (89, 44),
+    "capm2": (97, 44),
+}
+
+# Device bodies that break a conductor, under the deck's names: each
+# NAME_res or NAME_cut layer is taken out of the layer NAME.
+BODIES = {
+    "diff_res": (65, 13),
+    "diff_cut": (65, 14),
+    "poly_res": (66, 13),
+    "li_res":   (67, 13),
+    "met1_res": (68, 13),
+    "met2_res": (69, 13),
+    "met3_res": (70, 13),
+    "met4_res": (71, 13),
+    "met5_res": (72, 13),
 }
 
 # text layer, and the conductor that its text names
@@ -53,11 +72,13 @@ LABELS = {
     "met5_label": ((72, 5), "met5"),
 }
 
+# A via over a MiM top plate lands on the plate, not on the metal under it.
 CONNECTIONS = (
     ("diff", "licon"), ("tap", "licon"), ("poly", "licon"),
     ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
     ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"),
-    ("met3", "via3"), ("via3", "met4"), ("met4", "via4"), ("via4", "met5"),
+    ("met3", "via3"), ("via3", "met4"), ("capm", "via3_plate"), ("via3_plate", "met4"),
+    ("met4", "via4"), ("via4", "met5"), ("capm2", "via4_plate"), ("via4_plate", "met5"),
 )
 
 # Magic writes a cell's instance name as GDS property 61.
@@ -106,6 +127,26 @@ def top_texts(layout, top):
             text = shape.text
             result.append((text.string, db.Point(text.x, text.y), conductor))
     return result
+
+
+# The ports of TOP's subcircuit in an extracted SPICE netlist.
+def netlist_ports(path, top_name):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"cannot read netlist {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == top_name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise InputError(f"netlist {path} has no subcircuit {top_name}")
 
 
 # -----------------------------------------------------------------------------
@@ -189,14 +230,27 @@ def device_pieces(layout, top, kind, name):
 # Connectivity
 # -----------------------------------------------------------------------------
 
+# Conductors as the kit's LVS deck derives them: a gate splits its
+# diffusion into source and drain, and a resistor body or MiM plate breaks
+# its layer, so the nets of a device's terminals stay apart.
 class Nets:
     def __init__(self, layout, top):
         self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        cut = {body.rpartition("_")[0] for body in BODIES} | {"via3", "via4"}
         self.layers = {}
-        for name in LAYERS:
-            if name in ("psdm", "nsdm"):
-                continue
-            self.layers[name] = self.extractor.make_layer(layout.layer(*LAYERS[name]), name)
+        for name, numbers in LAYERS.items():
+            if name not in ("psdm", "nsdm"):
+                self.layers[name] = self.extractor.make_layer(layout.layer(*numbers),
+                                                              name + "_drawn" if name in cut else name)
+        for body, numbers in BODIES.items():
+            name = body.rpartition("_")[0]
+            self.layers[name] = self.layers[name] - self.extractor.make_layer(layout.layer(*numbers), body)
+        self.layers["diff"] = self.layers["diff"] - self.layers["poly"]
+        for via, plate in (("via3", "capm"), ("via4", "capm2")):
+            self.layers[via + "_plate"] = self.layers[via] & self.layers[plate]
+            self.layers[via] = self.layers[via] - self.layers[plate]
+        for name in cut | {"via3_plate", "via4_plate"}:
+            self.extractor.register(self.layers[name], name)
         for region in self.layers.values():
             self.extractor.connect(region)
         for first, second in CONNECTIONS:
@@ -410,6 +464,11 @@ def report(ring, pieces, dbu, net, others):
 
 
 def check(arguments):
+    if arguments.netlist is not None:
+        ports = netlist_ports(arguments.netlist, arguments.top)
+        if arguments.net not in ports:
+            raise InputError(f"{arguments.net} is not a port of {arguments.top} in {arguments.netlist} "
+                             f"(ports {' '.join(ports) or 'none'})")
     layout, top = read_layout(arguments.gds, arguments.top)
     pieces = []
     keys = set()
@@ -458,6 +517,9 @@ def main(argv=None):
                         help="cell:NAME (every placement), instance:NAME or label:NAME (diffusion "
                              "label); given more than once, the device is all of them")
     parser.add_argument("--net", required=True, help="net of the ring, a top-cell label")
+    parser.add_argument("--netlist", help="extracted SPICE netlist of the top cell, whose ports must hold the net")
+    parser.add_argument("--bench", action="store_true",
+                        help="exit 0 on an open ring as well; unreadable input still exits 2")
     arguments = parser.parse_args(argv)
     try:
         closed = check(arguments)
@@ -465,7 +527,7 @@ def main(argv=None):
         print(f"ring_check.py: {error}", file=sys.stderr)
         return 2
     print(f"ring_closed = {closed}")
-    return 0 if closed else 1
+    return 0 if closed or arguments.bench else 1
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "tools"))
-from ring_check import LAYERS, LABELS  # noqa: E402
+from ring_check import BODIES, LAYERS, LABELS  # noqa: E402
 
 TOP = "ring_case"
 DEVICE = "crescent_mos_case"
@@ -44,15 +44,21 @@ def text(layout, cell, label, string, x, y):
     cell.shapes(layout.layer(number, datatype)).insert(db.Text(string, db.Trans(db.Vector(x, y))))
 
 
-def device_cell(layout):
+def device_cell(layout, gate=True):
     """An nfet of one finger with its diffusion label M1."""
     cell = layout.cell(DEVICE) or layout.create_cell(DEVICE)
     if cell.bbox().empty():
         cell.shapes(layer(layout, "diff")).insert(db.Box(0, 0, 4000, 2000))
         cell.shapes(layer(layout, "nsdm")).insert(db.Box(-125, -125, 4125, 2125))
-        cell.shapes(layer(layout, "poly")).insert(db.Box(1925, -130, 2075, 2130))
+        if gate:
+            cell.shapes(layer(layout, "poly")).insert(db.Box(1925, -130, 2075, 2130))
         text(layout, cell, "diff_label", "M1", 1000, 1000)
     return cell
+
+
+def paint(layout, cell, name, x1, y1, x2, y2, numbers=None):
+    index = layout.layer(*numbers) if numbers else layer(layout, name)
+    cell.shapes(index).insert(db.Box(x1, y1, x2, y2))
 
 
 def place(layout, parent, child, x, y, name=None):
@@ -272,6 +278,87 @@ def stack_apart():
     return layout
 
 
+# Devices wired between the ring and a second net "out". The device's own
+# body keeps the two nets apart; without it they are one net.
+
+def wired_mos(gate):
+    """Source tied to the ring on li1, drain out on met2 across the ring."""
+    def build():
+        layout = new_layout()
+        top = layout.create_cell(TOP)
+        place(layout, top, device_cell(layout, gate), 0, 0, "core")
+        ring(layout, top, DEVICE_HOLE)
+        paint(layout, top, "licon", 500, 915, 670, 1085)
+        paint(layout, top, "li", -790, 800, 1000, 1200)
+        paint(layout, top, "licon", 3000, 915, 3170, 1085)
+        paint(layout, top, "li", 2900, 800, 3300, 1200)
+        paint(layout, top, "mcon", 3000, 915, 3170, 1085)
+        paint(layout, top, "met1", 2900, 800, 3300, 1200)
+        paint(layout, top, "via1", 3025, 925, 3175, 1075)
+        paint(layout, top, "met2", 2900, 800, 7500, 1200)
+        text(layout, top, "met2_label", "out", 7000, 1000)
+        return layout
+    return build
+
+
+def wired_poly_resistor(marker):
+    """A poly resistor east of the ring, one end on the ring's li1."""
+    def build():
+        layout = single()()
+        top = layout.cell(TOP)
+        paint(layout, top, "poly", 5500, 1000, 8500, 1400)
+        if marker:
+            paint(layout, top, None, 6500, 1000, 7500, 1400, BODIES["poly_res"])
+        paint(layout, top, "licon", 5600, 1115, 5770, 1285)
+        paint(layout, top, "li", 4500, 1000, 5900, 1400)
+        paint(layout, top, "licon", 8200, 1115, 8370, 1285)
+        paint(layout, top, "li", 8100, 1000, 8450, 1400)
+        paint(layout, top, "mcon", 8200, 1115, 8370, 1285)
+        paint(layout, top, "met1", 8100, 1000, 8450, 1400)
+        text(layout, top, "met1_label", "out", 8275, 1200)
+        return layout
+    return build
+
+
+def up_to(layout, cell, top_metal, x1, y1, x2, y2):
+    """A via stack from met1 up to top_metal on one box."""
+    for number in range(1, top_metal):
+        paint(layout, cell, f"via{number}", x1 + 100, y1 + 100, x1 + 250, y1 + 250)
+        paint(layout, cell, f"met{number + 1}", x1, y1, x2, y2)
+
+
+def wired_mim(plate):
+    """A MiM east of the ring: bottom plate on the ring, top plate out on met4."""
+    def build():
+        layout = single()()
+        top = layout.cell(TOP)
+        paint(layout, top, "met1", 4500, 900, 5800, 1300)
+        up_to(layout, top, 3, 5400, 900, 5800, 1300)
+        paint(layout, top, "met3", 5400, 0, 8000, 2600)
+        if plate:
+            paint(layout, top, "capm", 5800, 200, 7800, 2400)
+        paint(layout, top, "via3", 6700, 1200, 6900, 1400)
+        paint(layout, top, "met4", 6500, 1100, 9000, 1500)
+        text(layout, top, "met4_label", "out", 8800, 1300)
+        return layout
+    return build
+
+
+def wired_met5_resistor(marker):
+    """A met5 resistor east of the ring, one end stacked onto the ring."""
+    def build():
+        layout = single()()
+        top = layout.cell(TOP)
+        paint(layout, top, "met1", 4500, 900, 5800, 1300)
+        up_to(layout, top, 5, 5400, 900, 5800, 1300)
+        paint(layout, top, "met5", 5400, 900, 9000, 1300)
+        if marker:
+            paint(layout, top, None, 6500, 900, 7500, 1300, BODIES["met5_res"])
+        text(layout, top, "met5_label", "out", 8800, 1100)
+        return layout
+    return build
+
+
 def label_off_diffusion():
     layout = single()()
     text(layout, layout.cell(TOP), "diff_label", "M9", 8000, 8000)
@@ -303,6 +390,14 @@ CASES = {
     "stack_apart":         stack_apart,
     "ring_in_subcell":     ring_in_subcell,
     "label_off_diffusion": label_off_diffusion,
+    "mos_apart":           wired_mos(True),
+    "mos_no_gate":         wired_mos(False),
+    "poly_resistor":       wired_poly_resistor(True),
+    "poly_no_marker":      wired_poly_resistor(False),
+    "mim_apart":           wired_mim(True),
+    "mim_no_plate":        wired_mim(False),
+    "met5_resistor":       wired_met5_resistor(True),
+    "met5_no_marker":      wired_met5_resistor(False),
 }
 
 
