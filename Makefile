@@ -26,7 +26,8 @@ LIBRARY := $(wildcard lib/*.tcl)
 LNA_LAYOUT := lna/layout.tcl lna/write_gds.tcl lna/sizes.tcl lna/sizing.out lna/lna.spice lna/bias.spice
 
 # guard rings: top cell of build/gds/TOP.gds, device, ring net
-RINGS   := crescent_ring_crescent_mos_n_w5_nf8_l0p15,cell:crescent_mos_n_w5_nf8_l0p15,B
+RINGS   := crescent_ring_crescent_mos_n_w5_nf8_l0p15,cell:crescent_mos_n_w5_nf8_l0p15,B \
+           lna,cell:lna_m1,vss
 
 .PHONY: all build layouts check-tests check-spiral check-rings check-keepout pex lna-parasitics lna-schematic lna-figure signoff test clean
 
