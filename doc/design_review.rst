@@ -96,7 +96,11 @@ The table lists every finding with its current status.
        expected to become a listed miss when the fault entries are added.
        With the layout's C the sizing at commit 7755982 reads -12.7 to
        -13.5 dB for the half-finger fault and -5.7 to -5.9 dB for the
-       deleted Cadd. The fault entries are not built yet.
+       deleted Cadd. After extraction (``signoff run signoff/lna.toml`` at
+       commit fae2734) the half-finger patch reads -14.02 to -10.70 dB on
+       S11, a miss listed as ``lna:faults:half_fingers_s11``, and 8.72 to
+       10.08 dB on S21, which half_fingers_s21 catches at ss and ff. The
+       deleted Cadd reads -7.73 to -5.24 dB and no_cadd catches it.
    * - 6
      - Operating-point capacitances leave out the overlap terms (Cgg 209 fF
        against 359 fF from an AC run at W = 300 um). A core sized on them gave
@@ -174,8 +178,11 @@ The table lists every finding with its current status.
        4.7 s on one core, of which the kit's library load is about 4.4 s.
        With the LNA laid out, ``.ci/run`` pinned to two cores took 14 min
        20 s at commit b0fd695 (the LNA's spec check 600 s), and one rf run
-       on the extracted netlist takes 11.5 s on one core. Open while
-       benches are added.
+       on the extracted netlist takes 11.5 s on one core. With the LNA's
+       five faults and its ring bench it took 10 min 58 s at commit fae2734,
+       of which the LNA's faults check took 132 s and its spec check 291 s.
+       In that run the LNA's DRC ended with a segmentation fault of Magic,
+       so the run failed. Open while benches are added.
    * - 12
      - The fallback offset search spans only the 24 mV of the row's limit. A
        sample with a 60 mV offset resolves normally and reads about 24 mV.
@@ -204,3 +211,30 @@ The table lists every finding with its current status.
        ``make check-spiral`` holds the extracted pieces to the model's R of
        the same pieces within the row's 10 %. Covered as far as the tool
        allows.
+   * - 14
+     - Raised in the review of the LNA layout and the own extraction. With
+       extresist, Magic adds each coupling capacitance to ground once more.
+       Two met3 wires 0.3 um apart read 10.9 fF to substrate plainly and
+       21.5 fF with extresist, and a 4 by 5 MiM array gained 233 fF on its
+       bottom plate, which would move the match from 2.48 to 2.55 GHz.
+     - high
+     - The resistor network from extresist, and every capacitance from the
+       plain extraction spread over each net's nodes.
+     - ``tests/pex.test``: pex-wires-1 and pex-mim-1 hold every net's C
+       within 1 % of the plain extraction on two coupled wires and on a 4 by
+       5 MiM array, and pex-doubled-1 to 3 fail Magic's extresist netlist
+       and a netlist with the coupling written twice. Covered. The LNA is
+       not yet signed off on the own netlist (``own:pex``).
+   * - 15
+     - Raised in the same review. With a strap from s1 to vss the own
+       extraction refuses the layout (spiral ls is shorted), and ``signoff``
+       counts a failed build as no catch, although LVS would catch the
+       short.
+     - medium
+     - The ls_shorted entry's build remakes only the layout and GDS that
+       LVS reads, and the own extraction keeps refusing a shorted spiral.
+     - The ls_shorted fault of ``signoff/lna.toml`` with the build
+       ``make build/gds/lna.gds``, caught by lvs in ``signoff run
+       signoff/lna.toml`` at commit fae2734 (net s1 of the schematic
+       unmatched), and ``tests/pex.test`` pex-spiral-7, in which a spiral
+       shorted by a strap fails. Covered.

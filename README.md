@@ -95,7 +95,7 @@ Extraction cannot see a guard ring, so `tools/ring_check.py` checks it on the bu
 - Every side of the hole has licon from tap to li1 and mcon from li1 to met1.
 - The ring's net carries the `--net` label in the top cell, and no other top-cell label.
 
-A layer that does not close counts one gap for each piece that it leaves along the loop. The layer numbers are those of the kit's KLayout LVS deck (`libs.tech/klayout/lvs/sky130.lvs`). The check prints the figures below, and its exit status is 0 for a closed ring, 1 for ring_closed = 0 and 2 for a file, cell, device or net that it cannot find or read.
+A layer that does not close counts one gap for each piece that it leaves along the loop. Nets are traced as the kit's KLayout LVS deck (`libs.tech/klayout/lvs/sky130.lvs`) derives its conductors, and its layer numbers are used. A gate splits its diffusion, a resistor body (the deck's `*_res` layers and `diff_cut`) breaks its layer, and a via3 or via4 over a MiM plate lands on the plate, so a device between the ring net and another net does not join them. The check prints the figures below, and its exit status is 0 for a closed ring, 1 for ring_closed = 0 and 2 for a file, cell, device or net that it cannot find or read. With `--netlist FILE` the ring net must also be a port of the top cell's subcircuit in that extracted netlist. With `--bench` an open ring exits 0 as well, because `signoff` takes a non-zero exit of a bench command as a crash and judges the printed ring_closed itself.
 
 | figure | meaning |
 |---|---|
@@ -103,7 +103,17 @@ A layer that does not close counts one gap for each piece that it leaves along t
 | `ring_enclosed` | device pieces (placements, or labelled diffusion polygons) wholly inside the hole |
 | `ring_closed` | 1 when the ring holds, else 0 |
 
-`make check-rings` runs the check on every entry of `RINGS` in the Makefile. So far that is the primitives' ring cell, `crescent_ring_crescent_mos_n_w5_nf8_l0p15` around `crescent_mos_n_w5_nf8_l0p15` on net B.
+`make check-rings` runs the check on every entry of `RINGS` in the Makefile: the primitives' ring cell `crescent_ring_crescent_mos_n_w5_nf8_l0p15` around `crescent_mos_n_w5_nf8_l0p15` on net B, and the LNA around `lna_m1` (the rows of M1) on vss. In `signoff/lna.toml` the same check of the LNA is the bench `ring`, run with `--bench` and `--netlist $SIGNOFF_NETLIST`, and the configuration's own row ring_closed (at least 1) holds it.
+
+Each fault that the statement of work names for the LNA is a `[[fault]]` entry of `signoff/lna.toml`. Its patch in `tests/faults/` is applied to a copy of the project, and its build remakes the layout and the own extraction, except for ls_shorted, whose build remakes only the layout and GDS that LVS reads because the own extraction refuses a shorted spiral. The results below are from `signoff run signoff/lna.toml` at commit fae2734.
+
+| fault | patch | check | result |
+|---|---|---|---|
+| half_fingers_s11 | `half_fingers.patch`: the upper two of M1's four rows left out (50 of 100 fingers), schematic to match, bias unchanged | s11 | missed: -14.02 to -10.70 dB over the nine points, worst at ff, 1.62 V; listed in `signoff/pending` |
+| half_fingers_s21 | the same | s21 | caught: 8.72 to 10.08 dB, 6 of 9 points under 10 dB, worst at ss, 1.62 V |
+| no_cadd | `no_cadd.patch`: Cadd and its g1 drop taken out, xcadd deleted | s11 | caught: -7.73 to -5.24 dB, match near 3.4 GHz |
+| ls_shorted | `ls_shorted.patch`: an m4 strap across the two lead ends of Ls, layout only | lvs | caught: net s1 of the schematic is unmatched |
+| lna_ring_removed | `lna_ring_removed.patch`: M1 placed without its ring | ring_closed | caught: 0 |
 
 ## 6. Sign-off exceptions
 
