@@ -95,6 +95,7 @@ Two commands do all the work on a fresh machine.
 | `make` | builds every layout and GDS from source and runs `signoff run` on every configuration |
 | `make test` | builds, runs the own tests (`tclsh tests/all.tcl`), `make check-spiral`, `make check-rings` and `make check-keepout`, then `signoff run` on every configuration and `make check-offset-prediction` |
 | `make pex` | writes the own R and C netlist `build/pex/lna.spice` and its spiral list from `build/gds/lna.gds` |
+| `make lna-parasitics-rc` | writes `lna/parasitics.out` from the own netlist, with the wire R of the RF paths, for a sizing on it |
 
 `make check-keepout` runs the spiral keep-out check on the built LNA, and `make check-offset-prediction` holds the comparator's predicted offset sigma (`sizing.out`) within 35 % of the Monte Carlo sigma of its sign-off run (`tools/offset_prediction.py`). `make comparator-sizing` rewrites the comparator's `sizing.out`. `make lna-parasitics` writes the layout's C for the sizing, `make lna-schematic` runs the LNA rows on the schematic and `make lna-figure` renders the floorplan; none of them is part of the build.
 
@@ -134,7 +135,7 @@ Each fault that the statement of work names for the LNA is a `[[fault]]` entry o
 
 One row is open because of the extraction tool. Magic 8.3.629, which `signoff` extracts with, gives a res_generic_m5 body that holds a slope -1 diagonal a negative width and about twice its length. The spiral therefore draws those diagonals as plain met5, and the extracted resistor holds about 76 % of the winding. The spiral_r row, which compares the extracted resistance with the model's whole series R, reads about -24 % and stays in `signoff/pending` with a reason starting `tool:`. `make check-spiral` stands in for it and holds the extracted pieces to the model's resistance of the same pieces within the row's 10 %.
 
-Magic's resistance extraction ("rc") stops with a segmentation fault on a cell that holds rm5, so the spiral cells are extracted with "c". Blocks with spirals get the project's own R and C netlist instead, made by `make pex` (`tools/pex.tcl`, described in `doc/pex.md`): the windings are erased, the rest is extracted with extresist for R and plainly for C, and each spiral is added as its res_generic_m5 with the model's capacitance placed once. The LNA is still signed off on `signoff`'s "c" extraction, and `own:pex` stays open until it is signed off on the own netlist. The LNA layout also works around a random crash of Magic's full DRC beside tall MiM arrays and a GDS writer fault that drops res_xhigh_po's implant; `doc/lna_layout.md` section 8 lists them. One test case, lna-sizing-4, fails with the re-centred sizing and is kept as the listed miss `own:misses:lna-sizing-4`.
+Magic's resistance extraction ("rc") stops with a segmentation fault on a cell that holds rm5, so the spiral cells are extracted with "c". Blocks with spirals get the project's own R and C netlist instead, made by `make pex` (`tools/pex.tcl`, described in `doc/pex.md`): the windings are erased, the rest is extracted with extresist for R and plainly for C, and each spiral is added as its res_generic_m5 with the model's capacitance placed once. The LNA is still signed off on `signoff`'s "c" extraction, and `own:pex` stays open until it is signed off on the own netlist. On that netlist the LNA misses S21 and NF by several dB at ss and 1.62 V in three designs tried so far; `doc/pex.md` section 8 gives the figures and where they go, and `signoff/lna_rc.toml` measures them. The LNA layout also works around a random crash of Magic's full DRC beside tall MiM arrays and a GDS writer fault that drops res_xhigh_po's implant; `doc/lna_layout.md` section 8 lists them. One test case, lna-sizing-4, fails with the re-centred sizing and is kept as the listed miss `own:misses:lna-sizing-4`.
 
 ## 8. Repository
 

@@ -142,3 +142,42 @@ The tool was also run on the LNA of branch `layout` at commit 9d5b059, built in 
 The parasitic resistors are plain resistors at the sheet and contact resistances of Magic's tech file, so they follow neither the res corner nor the temperature; the spirals' res_generic_m5 does both. Each spiral must be a cell of the library placed whole, and a spiral drawn inside the top cell is refused.
 
 The netlist is larger than a C-only extraction, and ngspice's time grows with it. On the trial LNA above, one run of the rf bench at tt and 1.8 V took 59 s on the own netlist, 38 s with the bias network's nets lumped (`--lump`), and 15 s on `signoff extract`'s C-only netlist of the same layout, run one after another on this shared machine.
+
+## 8. The LNA on its own netlist
+
+The LNA is signed off on `signoff`'s "c" extraction, and its rows are not met on its own R and C netlist. The table gives the rf bench's figures on the own netlist for the layouts and sizings tried, each at tt and 1.8 V and at ss and 1.62 V (limits: S21 at least 10 dB, NF at most 5 dB, S11 at most -10 dB). The runs were `signoff sim CONFIG rf --corner C --at vdd=V --samples 0` after `make pex`, with a configuration that sets `extracted = "build/pex/lna.spice"` and takes `build/pex/lna.spirals` (`signoff/lna_rc.toml`, or `signoff/lna.toml` on the attempt branches).
+
+| design | commit | tt, 1.8 V: S21, NF, S11 (dB), idd (mA) | ss, 1.62 V: S21, NF (dB) |
+|---|---|---|---|
+| step 6 (on "c": 11.68, 3.98, -15.32, 3.34) | 51184ca | 4.19, 6.50, -14.73, 2.27 | 2.23, 7.73 |
+| 1: vss return from Ls and vdd on met5 to the ports | 001e74b | 7.61, 5.16, -13.29, 3.21 | 5.30, 6.27 |
+| 2: as 1, re-centred on the own netlist (`make lna-parasitics-rc`, three passes) | 586c73e | 8.14, 5.49, -11.72, 3.24 | 6.34, 6.66 |
+| 3: as 2 with 12.5 % more M1 current (a ninth xmp3 row, 3.68 mA) | 753bd59 | 8.65, 5.30, -11.63, 3.58 | 6.90, 6.43 |
+
+Design 3 reads 9.72 dB, 4.21 dB and 4.44 mA at ff and 1.98 V, so the current has about 0.5 mA left under the 5 mA limit. The 40-sample Monte Carlo of design 1 at tt and 1.8 V gave S21 from 7.01 to 7.99 dB. Designs 2 and 3 live on branches `rc2` and `rc`, which main keeps reachable by a merge that takes none of their files. Design 1's return stays off main, because with it Magic's full DRC of the LNA ended with a segmentation fault in 4 of 20 runs, against none in 88 runs of the step 6 layout.
+
+The step 6 layout lost half of M1's current on the own netlist: 20.8 ohm lay between Ls's far end and the vss port, through M1's ring, M2's tap bars and the bias block's 0.8 um vss track, and lifted M1's source by 46 mV. The return of design 1 brought that to 2.26 ohm, of which 0.75 ohm is Ls's own underpass lead.
+
+### 8.1 Where the figures go
+
+The table below gives design 1 at tt and 1.8 V with every wire resistor of the own netlist set to 0.1 mohm except those of the nets named, from the same netlist edited by a script outside the repository. Each row moves from the first.
+
+| wire R kept on | S21 (dB) | NF (dB) |
+|---|---|---|
+| none | 10.46 | 3.98 |
+| vss | 9.15 | 4.41 |
+| vdd | 10.01 | 3.98 |
+| s1 and Ls's A lead | 9.82 | 4.28 |
+| x1 and d2 | 10.16 | 4.01 |
+| n_in, rfin and Lg's B lead | 10.18 | 4.25 |
+| g1 | 10.31 | 4.26 |
+| rfout and Ld's leads | 10.01 | 4.00 |
+| all (design 1) | 7.61 | 5.16 |
+
+Two further edits of the full netlist locate most of the vss loss. With M1's and M2's bodies on the vss port node, S21 reads 8.28 dB and NF 5.06 dB; each of the 25 body nodes lies 9.5 to 28 ohm from the port, mostly in the tap contacts of its row. With Ls's far end tied to the port, S21 reads 8.05 dB and NF 4.90 dB.
+
+The 1.2 dB between the "c" netlist and the own netlist with no wire R comes from the winding C. The "c" bench inserts each inductance at the spiral's first net and leaves the winding's C on the rm5 joints beyond it, so Ld's C sits on vdd and Lg's on n_in. The own netlist puts half of the model's shunt C at each end, as the pi model does, which adds 172 fF at d2 and 199 fF at g1. The model's shunt C of the three windings (804 fF) is 18 % above what Magic extracts for them in the "c" netlist (682 fF). So the step 6 figures flatter the design, and the sizing of design 2 sees the C at both ends.
+
+`make lna-parasitics-rc` gives the sizing the wire R of the RF paths, each between its terminal groups. On design 1 they read 6.83 ohm from g1's label to M1's 100 gates, 0.96 ohm from M1's sources to Ls, 2.26 ohm from Ls to the vss port, 1.52 ohm from Lg to Cin, 1.96 ohm from M2's drains to Ld and 1.03 ohm from Ld to Cdec. With them the sizing's series R of the input rises from 8.4 to 16.5 ohm and Ld's Q falls from 8.35 to 5.36, which is most of the gain that design 2 does not win back. How extresist places a finger's gate terminal on its poly was not examined; where it puts one point in the finger's middle, the poly part of the 6.83 ohm is up to three times the distributed value of a finger contacted at both ends.
+
+Not tried yet: a lower gate R (fingers fed from both sides, or shorter fingers), more body ties in M1's rows, a lower-R Ls path, and Lg and Ld of higher Q than the model's best at 10 um width. A wider winding was offered to the sizing (widths up to 20 um and a 400 um bound) and the model's Q picked the same spirals.
