@@ -230,16 +230,3 @@ proc lnabench::extreme {rows column sense} {
     }
     return $best
 }
-
-# Runs a bench's main procedure as signoff expects: figures on stdout only,
-# the reason for a failure on stderr and a non-zero exit.
-proc lnabench::run {script main arguments} {
-    if {[catch {$main $arguments} figures]} {
-        puts stderr "$script: $figures"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts "$name = $value"
-    }
-    exit 0
-}

@@ -125,5 +125,5 @@ proc iip3bench::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    lnabench::run iip3.tcl iip3bench::main $::argv
+    benchkit::run iip3.tcl iip3bench::main $::argv
 }

@@ -175,5 +175,5 @@ proc rfbench::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    lnabench::run rf.tcl rfbench::main $::argv
+    benchkit::run rf.tcl rfbench::main $::argv
 }

@@ -305,6 +305,19 @@ proc benchkit::run_powered {directory template deck log op_file outputs values b
     error "the operating point breaks its bounds after a supply ramp too: [join $faults {; }]"
 }
 
+# Runs a bench's main procedure as signoff expects: figures on stdout only,
+# the reason for a failure on stderr and a non-zero exit.
+proc benchkit::run {script main arguments} {
+    if {[catch {$main $arguments} figures]} {
+        puts stderr "$script: $figures"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts "$name = $value"
+    }
+    exit 0
+}
+
 proc benchkit::write_lines {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]

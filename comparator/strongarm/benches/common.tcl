@@ -316,20 +316,3 @@ proc compbench::decision {vdd latch_p latch_n outp outn} {
     }
     return $outputs
 }
-
-# -----------------------------------------------------------------------------
-# Running
-# -----------------------------------------------------------------------------
-
-# Runs a bench's main procedure as signoff expects: figures on stdout only,
-# the reason for a failure on stderr and a non-zero exit.
-proc compbench::run {script main arguments} {
-    if {[catch {$main $arguments} figures]} {
-        puts stderr "$script: $figures"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts "$name = $value"
-    }
-    exit 0
-}

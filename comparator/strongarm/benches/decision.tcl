@@ -143,5 +143,5 @@ proc decisionbench::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    compbench::run decision.tcl decisionbench::main $::argv
+    benchkit::run decision.tcl decisionbench::main $::argv
 }

@@ -86,5 +86,5 @@ proc kickbackbench::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    compbench::run kickback.tcl kickbackbench::main $::argv
+    benchkit::run kickback.tcl kickbackbench::main $::argv
 }

@@ -161,5 +161,5 @@ proc offsetbench::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    compbench::run offset.tcl offsetbench::main $::argv
+    benchkit::run offset.tcl offsetbench::main $::argv
 }
