@@ -144,21 +144,6 @@ proc lnabench::check_aborted {log} {
     }
 }
 
-# Every analysis must have run at the signoff temperature, because the
-# circuit's noise is taken there and the sp noise figure is converted from it.
-proc lnabench::check_temperature {log temp} {
-    set text [benchkit::read_text $log]
-    set values [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $text]
-    if {![llength $values]} {
-        error "no analysis temperature in $log"
-    }
-    foreach {- value} $values {
-        if {![string is double -strict $value] || abs($value - $temp) > 1e-6} {
-            error "ngspice ran at $value degC, signoff asked for $temp degC"
-        }
-    }
-}
-
 # Rows of a wrdata table written with wr_singlescale and wr_vecnames. The
 # header must name the scale and the columns, and every field must be a
 # finite number.

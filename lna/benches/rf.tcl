@@ -57,7 +57,7 @@ proc rfbench::figures {directory log temp ramp} {
     benchkit::tagged $log rf_done
     lnabench::check_aborted $log
     check_log_plot $log
-    lnabench::check_temperature $log $temp
+    benchkit::check_temperature $log $temp
     set idd [benchkit::tagged $log rf_idd]
     lnabench::check_ramp $log rf_ramp $ramp
 

@@ -305,6 +305,21 @@ proc benchkit::run_powered {directory template deck log op_file outputs values b
     error "the operating point breaks its bounds after a supply ramp too: [join $faults {; }]"
 }
 
+# Every analysis of the log must have run at the temperature signoff asked
+# for: the benches take the circuit's noise and delays there.
+proc benchkit::check_temperature {log temp} {
+    set text [benchkit::read_text $log]
+    set values [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $text]
+    if {![llength $values]} {
+        error "no analysis temperature in $log"
+    }
+    foreach {- value} $values {
+        if {![string is double -strict $value] || abs($value - $temp) > 1e-6} {
+            error "ngspice ran at $value degC, signoff asked for $temp degC"
+        }
+    }
+}
+
 # Runs a bench's main procedure as signoff expects: figures on stdout only,
 # the reason for a failure on stderr and a non-zero exit.
 proc benchkit::run {script main arguments} {

@@ -167,15 +167,7 @@ proc compbench::check_log {log temp} {
             error "ngspice reported: [string trim $line]"
         }
     }
-    set values [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $text]
-    if {![llength $values]} {
-        error "no analysis temperature in $log"
-    }
-    foreach {- value} $values {
-        if {![string is double -strict $value] || abs($value - $temp) > 1e-6} {
-            error "ngspice ran at $value degC, signoff asked for $temp degC"
-        }
-    }
+    benchkit::check_temperature $log $temp
 }
 
 proc compbench::check_ramp {log tag ramp} {

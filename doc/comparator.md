@@ -4,7 +4,7 @@
 
 The comparator slices the envelope detector's output of the wake-up receiver. A pfet_01v8_lvt input pair on NMOS diode loads amplifies the input about three times and shifts it to near 0.9 V, where the NMOS inputs of a StrongARM latch are well on. The latch evaluates while `clk` is high and is reset while it is low. Two inverters buffer its nodes into a NOR output latch, which holds the decision through the reset. The preamp's tail is two units of an lvt diode that carries the current of a res_xhigh_po serpentine, so the preamp current follows the supply only through the diode's Vsg.
 
-The schematic is `comparator/strongarm/strongarm.spice` (subcircuit `comparator`), written by hand from `comparator/strongarm/sizing.out`. Every element is a kit device, and every finger of a matched device is its own instance, so that each finger draws its own mismatch as it will in the extracted layout. The layout is not drawn yet.
+The schematic is `comparator/strongarm/strongarm.spice` (subcircuit `comparator`). It is not generated, and `tests/comparator_sizing.test` holds its values to `comparator/strongarm/sizing.out`. Every element is a kit device, and every finger of a matched device is its own instance, so that each finger draws its own mismatch as it will in the extracted layout. The layout is not drawn yet.
 
 The ports are listed below.
 
