@@ -18,6 +18,9 @@ namespace eval lnalayout {
     variable cin_rise  88.0
     variable cout_rise 90.0
 
+    # vss return from Ls to the port, um
+    variable return_width 8.0
+
     # M1 and M2 rows
     variable max_row_fingers 33
     variable core_strap      1.0
@@ -839,6 +842,7 @@ proc lnalayout::bias_block {sizes} {
 
 proc lnalayout::draw_top {sizes cells core rf} {
     variable rf_width
+    variable return_width
     variable cap_bus
     variable cin_rise
     variable cout_rise
@@ -922,7 +926,8 @@ proc lnalayout::draw_top {sizes cells core rf} {
         stack m1 m4 $pad
         set east [expr {max($east, [lindex $pad 2])}]
     }
-    rect m4 [lindex $land_x 0] $by1 [expr {max($east, [lindex $pin_x(vss) 1])}] $by2
+    set return_x [expr {[lindex [dict get $bias_place bounds] 2] + 1.5}]
+    rect m4 [lindex $land_x 0] $by1 [expr {$return_x + $return_width}] $by2
 
     # vdd: the band on met5 east to Ld's lead, which rises to meet it
     set vdd_end [port_box $ld A]
@@ -992,7 +997,7 @@ proc lnalayout::draw_top {sizes cells core rf} {
     rect m4 [lindex $pad 0] [lindex $g1 3] [lindex $pad 2] [lindex $pad 3]
 
     return [dict create bias $bias_place ccas $ccas_stack cb1 $cb1 cin $cin_stack cout $cout cdec $cdec_stack \
-        rb $rb band [array get band]]
+        rb $rb band [array get band] vss_strap $vss_strap return_x $return_x d2 $d2 vdd_end $vdd_end]
 }
 
 # Ports up to the top edge, and labels on the inner RF nets.
@@ -1028,32 +1033,87 @@ proc lnalayout::draw_ports {sizes cells core rf top} {
         set top_y [lindex [dict get $bias bounds] 3]
         rect m3 $px1 [expr {$top_y - 1.0}] $px2 [expr {$top_y + 2.0}]
         set box [list [expr {($px1 + $px2) / 2.0 - 2.5}] [expr {$top_y + 2.0}] [expr {($px1 + $px2) / 2.0 + 2.5}] $edge]
-        rect m3 {*}$box
+        if {$net eq "vdd"} {
+            rect m3 {*}$box
+        }
         dict set supplies $net $box
     }
 
-    # output stabiliser beside rfout near the edge: its rfout pad joins the
-    # port wire on m3, its vss pad the vss port wire on m4
+    # output stabiliser east of rfout near the edge: its rfout pad joins the
+    # port wire on m3, its vss pad the vss wires on m4 across it
     set stab_cell [dict get $cells stab]
     set stab_chain [chain [lnasizes::serpentines [dict get $sizes lna]] rfout vss]
-    set stab_bounds [crescent::bounds $stab_cell]
-    set stab_width [expr {[lindex $stab_bounds 2] - [lindex $stab_bounds 0]}]
-    set stab [place $stab_cell [expr {[lindex $rfout 0] - 4.0 - $stab_width}] [expr {$edge - 20.0}] {} xrstab]
+    set stab [place $stab_cell [expr {[lindex $rfout 2] + 4.0}] [expr {$edge - 20.0}] {} xrstab]
     set pad [port_box $stab [chain_pad $stab_chain rfout]]
     stack m1 m3 $pad
-    rect m3 [lindex $pad 0] [lindex $pad 1] [lindex $rfout 0] [lindex $pad 3]
+    rect m3 [lindex $rfout 2] [lindex $pad 1] [lindex $pad 2] [lindex $pad 3]
     set pad [port_box $stab [chain_pad $stab_chain vss]]
     stack m1 m4 $pad
-    set vss_box [dict get $supplies vss]
+    # the bias block's vss wire ends at the stabiliser's feed; the port is
+    # on the return from Ls
+    set vss_box [lreplace [dict get $supplies vss] 3 3 [lindex $pad 3]]
+    rect m3 {*}$vss_box
     rect m4 [lindex $vss_box 0] [lindex $pad 1] [lindex $pad 2] [lindex $pad 3]
     stack m3 m4 [list [lindex $vss_box 0] [lindex $pad 1] [lindex $vss_box 2] [lindex $pad 3]]
 
+    set vss_port [vss_return $top $edge]
+    vdd_return $top $edge [dict get $supplies vdd]
+
     foreach {name role box} [list rfin m4 $rfin rfout m3 $rfout \
-            vdd m3 [dict get $supplies vdd] vss m3 [dict get $supplies vss]] {
+            vdd m3 [dict get $supplies vdd] vss m4 $vss_port] {
         lassign $box x1 y1 x2 y2
         crescent::pin $name $role $x1 [expr {$y2 - 2.0}] $x2 $y2
     }
     return $edge
+}
+
+# Ls carries M1's whole current to ground, and every ohm between its far end
+# and the port lifts M1's source above the bias reference's. The return
+# runs on m4 up the strap, over Cdec and east of the bias block to the
+# port, taking the channel's vss band and the stabiliser's feed on the way.
+# It dips to m3 only under the d2 run: with m3 beside Cdec's plates and up
+# the riser, Magic 8.3.629's full DRC ended with a segmentation fault in
+# about one run of five. Returns the port wire.
+
+proc lnalayout::vss_return {top edge} {
+    variable return_width
+    lassign [dict get $top vss_strap] sx1 sy1 sx2 sy2
+    set cdec_top [lindex [dict get $top cdec bounds] 3]
+    lassign [dict get $top d2] - run_y1 - run_y2
+    set jog_y1 [expr {$cdec_top + 5.0}]
+    set jog_y2 [expr {$jog_y1 + $return_width}]
+    set x1 [dict get $top return_x]
+    set x2 [expr {$x1 + $return_width}]
+
+    rect m4 $sx1 $sy1 $sx2 $jog_y2
+    rect m4 $sx1 $jog_y1 $x2 $jog_y2
+
+    # under the d2 run on m3
+    set below [expr {$run_y1 - 1.5}]
+    set above [expr {$run_y2 + 1.5}]
+    rect m4 $x1 $jog_y1 $x2 $below
+    stack m3 m4 [list $x1 [expr {$below - 3.0}] $x2 $below]
+    rect m3 $x1 [expr {$below - 3.0}] $x2 [expr {$above + 3.0}]
+    stack m3 m4 [list $x1 $above $x2 [expr {$above + 3.0}]]
+    set riser [list $x1 $above $x2 $edge]
+    rect m4 {*}$riser
+    return $riser
+}
+
+# vdd from the channel's met5 band, where Ld's lead takes it, straight up
+# over the vss return and west along the edge onto the port wire. The bias
+# block's own vdd track is 0.8 um wide and about 9 ohm long.
+proc lnalayout::vdd_return {top edge port} {
+    variable return_width
+    set x1 [dict get $top return_x]
+    set x2 [expr {$x1 + $return_width}]
+    lassign [dict get [dict get $top band] vdd] by1 by2
+    lassign $port px1 py1 px2 py2
+    set jog_y2 [expr {$edge - 4.0}]
+    set jog_y1 [expr {$jog_y2 - $return_width}]
+    rect m5 $x1 $by1 $x2 $jog_y2
+    rect m5 $px1 $jog_y1 $x2 $jog_y2
+    stack m3 m5 [list $px1 $jog_y1 $px2 $jog_y2]
 }
 
 # Labels on the inner nets, named as in the schematic.
