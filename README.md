@@ -23,18 +23,19 @@ The spiral has a lumped pi model (`models/spiral_model.tcl`, described in `doc/s
 
 The 2.4 GHz LNA is a cascode common-source stage with gate and source spirals, a MiM capacitor from gate to source that augments the input device (following section 2 of the FinFET comparative study), a drain spiral with a series MiM as the output L-match, a shunt res_xhigh_po at the output that holds K above 1 at high frequency, and a Vbe/R bias reference that feeds M1 through a 20 kohm res_xhigh_po. `lna/sizing.tcl` sizes it from two-port Y parameters of the input device under its cascode, with the layout's C and junctions of `lna/parasitics.out`, and writes `lna/sizing.out` and the spiral lists. `lna/lna.spice` is the schematic, `lna/bias.spice` the bias network (chosen by the study in `doc/lna_bias_study.md`), and `lna/benches/` holds the `rf` and `iip3` benches, proved on known circuits in `doc/lna_benches.md`. `lna/layout.tcl` draws the cell from the primitives, as described in `doc/lna_layout.md`, and `signoff/lna.toml` signs it off on its extracted netlist.
 
-The worst figure of each row over the nine binding points after extraction is listed below, from `signoff run signoff/lna.toml` at commit 9341bb2, on `signoff`'s extraction with "c" (wire resistance is not yet in these figures). The noise figure takes the source at 290 K and the circuit at the corner temperature.
+The worst figure of each row over the nine binding points after extraction is listed below, from `signoff run signoff/lna.toml` at commit ee551f1, on `signoff`'s extraction with "c" (wire resistance is not yet in these figures). The noise figure takes the source at 290 K and the circuit at the corner temperature.
 
 | row | limit | worst after extraction | where |
 |---|---|---|---|
-| s21 | at least 10 dB | 10.61 dB | ss, 1.62 V |
+| s21 | at least 10 dB | 10.53 dB | ss, 1.62 V |
 | nf | at most 5 dB | 4.97 dB | ss, 1.62 V |
-| s11 | at most -10 dB | -13.17 dB | ff, 1.62 V |
+| s11 | at most -10 dB | -13.18 dB | ff, 1.62 V |
 | idd | at most 5 mA | 4.16 mA | ff, 1.98 V |
-| k | at least 1 | 3.81 | ff, 1.98 V |
+| k | at least 1 | 3.87 | ff, 1.98 V |
 | delta | at most 1 | 0.983 | ss, 1.98 V |
 | mc_yield | at least 0.95 | 1 (40 of 40) | tt, 1.62 V |
-| iip3 (stretch) | at least -10 dBm | -1.65 dBm | ss |
+| iip3 (stretch) | at least -10 dBm | -1.73 dBm | ss |
+| ring_closed (own row) | at least 1 | 1 | the drawn ring |
 
 ## 3. StrongARM comparator
 

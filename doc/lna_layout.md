@@ -8,7 +8,7 @@ The floorplan is shown below, rendered from the GDS by `make lna-figure` at comm
 
 ![LNA floorplan](lna_layout.png)
 
-The three spirals lie around the core on long leads, each with its winding at least 100 um from any other shape: Lg to the west with its leads pointing east, Ld to the east pointing west, Ls below pointing north. M1's 100 fingers stand in four rows of 25 inside one closed `guard_ring`, M2's four rows stand directly above the ring on the same x1 strap, and Cadd lies under the ring between M1's gate strap and its source strap. The region above the core, between the keep-outs of Lg and Ld, holds Cin over Lg's lead end, the Ccas and Cb1 column, the bias block and Cout, and every port rises from there to the top edge. Cdec lies east of the core under the d2 run.
+The three spirals lie around the core on long leads, each with its winding at least 100 um from any other shape: Lg to the west with its leads pointing east, Ld to the east pointing west, Ls below pointing north. M1's 100 fingers stand in four rows of 25 inside one closed `guard_ring`, M2's four rows stand directly above the ring on the same x1 strap, and Cadd lies under the ring between M1's gate strap and its source strap. The region above the core, between the keep-outs of Lg and Ld, holds Cin over Lg's lead end, the Ccas and Cb1 column, the bias block and Cout, and every port rises from there to the top edge. Cdec lies east of the core under the d2 run. Ls's far end returns to the vss port on an 8 um m4 strap and riser east of the bias block, which takes M2's taps, the bias block and the stabiliser on the way, and vdd reaches Ld's lead from its port on met5. The return was added at commit ee551f1, when the own R and C extraction found 20.8 ohm between Ls and the port through M1's ring and the bias block's 0.8 um track; it now reads 2.50 ohm from the winding's end.
 
 The ports are listed below.
 
@@ -16,8 +16,8 @@ The ports are listed below.
 |---|---|---|
 | `rfin` | met4 | top edge, from Cin's top plate |
 | `rfout` | met3 | top edge, from Cout's bottom plate |
-| `vdd` | met3 | top edge, from the bias block's vdd track |
-| `vss` | met3 | top edge, from the bias block's vss track |
+| `vdd` | met3 | top edge, from the bias block's vdd track and Ld's met5 band |
+| `vss` | met4 | top edge, the return from Ls |
 
 The cell is 992.3 um by 533.8 um, and `signoff` gives its area as 529 721 um^2 (`signoff run signoff/lna.toml`, commit 7755982).
 
@@ -86,18 +86,18 @@ M2's drain-to-source C (151 fF) turned the output's conductance negative at high
 
 ## 6. Figures
 
-The worst of each row over the nine binding points is given below, on the schematic (`make lna-schematic`, which runs `signoff sim lna/schematic.toml rf --schematic` and the same for `iip3` on `lna/lna.spice` with the spiral models' C) and after extraction (`signoff run signoff/lna.toml`), both at commit 9341bb2 with the noise figure against a 290 K source. The sizing is centred on the layout, so the schematic's output match lies off the band. Step 6 first measured these rows at commit 7755982 with the source at the corner temperature, which read 0.1 dB lower in NF (4.62 dB on the schematic and 4.87 dB after extraction).
+The worst of each row over the nine binding points is given below, on the schematic (`make lna-schematic`, which runs `signoff sim lna/schematic.toml rf --schematic` and the same for `iip3` on `lna/lna.spice` with the spiral models' C) and after extraction (`signoff run signoff/lna.toml`), with the noise figure against a 290 K source, the schematic at commit 9341bb2 and after extraction at commit ee551f1, whose layout differs from 9341bb2's only in the vss and vdd returns and the stabiliser's place. The sizing is centred on the layout, so the schematic's output match lies off the band. Step 6 first measured these rows at commit 7755982 with the source at the corner temperature, which read 0.1 dB lower in NF (4.62 dB on the schematic and 4.87 dB after extraction).
 
 | row | limit | schematic | after extraction | where | margin after extraction |
 |---|---|---|---|---|---|
-| s21 | at least 10 dB | 8.55 dB | 10.61 dB | ss, 1.62 V | 0.61 dB |
+| s21 | at least 10 dB | 8.55 dB | 10.53 dB | ss, 1.62 V | 0.53 dB |
 | nf | at most 5 dB | 4.72 dB | 4.97 dB | ss, 1.62 V | 0.03 dB |
-| s11 | at most -10 dB | -12.53 dB | -13.17 dB | ff, 1.62 V | 3.17 dB |
+| s11 | at most -10 dB | -12.53 dB | -13.18 dB | ff, 1.62 V | 3.18 dB |
 | idd | at most 5 mA | 4.159 mA | 4.159 mA | ff, 1.98 V | 0.84 mA |
-| k | at least 1 | 6.23 | 3.81 | ff, 1.98 V | 2.81 |
+| k | at least 1 | 6.23 | 3.87 | ff, 1.98 V | 2.87 |
 | delta | at most 1 | 0.942 | 0.983 | ss, 1.98 V | 0.017 |
 | mc_yield | at least 0.95 | 0.025 (1 of 40) | 1 (40 of 40) | tt, 1.62 V | 2 samples |
-| iip3 (stretch) | at least -10 dBm | 1.49 dBm | -1.65 dBm | ss | 8.35 dB |
+| iip3 (stretch) | at least -10 dBm | 1.49 dBm | -1.73 dBm | ss | 8.27 dB |
 
 The "where" column names the worst point after extraction. On the schematic the worst points are ff, 1.62 V for s21, ss, 1.62 V for nf and s11, ff, 1.62 V for k, and ff for iip3. After extraction the 40 mismatch samples at tt, 1.62 V span 10.96 to 11.93 dB of S21 and 3.87 to 4.33 dB of NF. The NF margin of 0.03 dB at ss, 1.62 V is too thin to carry the wire resistance of the own extraction, which is the next step.
 
