@@ -4,7 +4,7 @@
 
 The 2.4 GHz cascode LNA is drawn whole by `lna/layout.tcl` in Magic from the library's primitives, and `lna/write_gds.tcl` writes `build/gds/lna.gds` from the saved cells in a Magic session of its own. Every device size comes from `lna/sizing.out` (core, spirals, Cin, Cadd, Cout), `lna/lna.spice` (gate feed, Cdec, output stabiliser) and `lna/bias.spice` (bias network), read by `lna/sizes.tcl`. The layout places every instance of `bias.spice` exactly once and stops with an error on any line that it does not place.
 
-The floorplan is shown below, rendered from the GDS by `make lna-figure` at commit 7755982. The purple band is the tap-density ID marker (81/14) that Magic adds to any top cell over 500 um across.
+The floorplan is shown below, rendered from the GDS by `make lna-figure` at commit 3e09839. The purple band is the tap-density ID marker (81/14) that Magic adds to any top cell over 500 um across.
 
 ![LNA floorplan](lna_layout.png)
 
