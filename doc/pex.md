@@ -178,6 +178,6 @@ Two further edits of the full netlist locate most of the vss loss. With M1's and
 
 The 1.2 dB between the "c" netlist and the own netlist with no wire R comes from the winding C. The "c" bench inserts each inductance at the spiral's first net and leaves the winding's C on the rm5 joints beyond it, so Ld's C sits on vdd and Lg's on n_in. The own netlist puts half of the model's shunt C at each end, as the pi model does, which adds 172 fF at d2 and 199 fF at g1. The model's shunt C of the three windings (804 fF) is 18 % above what Magic extracts for them in the "c" netlist (682 fF). So the step 6 figures flatter the design, and the sizing of design 2 sees the C at both ends.
 
-`make lna-parasitics-rc` gives the sizing the wire R of the RF paths, each between its terminal groups. On design 1 they read 6.83 ohm from g1's label to M1's 100 gates, 0.96 ohm from M1's sources to Ls, 2.26 ohm from Ls to the vss port, 1.52 ohm from Lg to Cin, 1.96 ohm from M2's drains to Ld and 1.03 ohm from Ld to Cdec. With them the sizing's series R of the input rises from 8.4 to 16.5 ohm and Ld's Q falls from 8.35 to 5.36, which is most of the gain that design 2 does not win back. How extresist places a finger's gate terminal on its poly was not examined; where it puts one point in the finger's middle, the poly part of the 6.83 ohm is up to three times the distributed value of a finger contacted at both ends.
+`make lna-parasitics-rc` gives the sizing the wire R of the RF paths, each between its terminal groups. On design 1 they read 6.83 ohm from g1's label to M1's 100 gates, 0.96 ohm from M1's sources to Ls, 2.26 ohm from Ls to the vss port, 1.52 ohm from Lg to Cin, 1.96 ohm from M2's drains to Ld and 1.03 ohm from Ld to Cdec. With them the sizing's series R of the input rises from 8.4 to 16.5 ohm and Ld's Q falls from 8.35 to 5.36, which is most of the gain that design 2 does not win back. extresist puts each finger's gate terminal at one point between its two contacted heads, joined to them by about 1.1 kohm each on M1 (`Rp2712` and `Rp2786` of `build/pex/lna.spice` at commit d56d2f1), so a finger counts a quarter of its end-to-end poly R, where the distributed gate of a finger contacted at both ends counts a twelfth. About 3.7 ohm of the 6.83 ohm is that lumping; the tool does not correct it.
 
 Not tried yet: a lower gate R (fingers fed from both sides, or shorter fingers), more body ties in M1's rows, a lower-R Ls path, and Lg and Ld of higher Q than the model's best at 10 um width. A wider winding was offered to the sizing (widths up to 20 um and a 400 um bound) and the model's Q picked the same spirals.
