@@ -147,8 +147,8 @@ proc powered {name plain ramp} {
     file mkdir $directory
     close [open [file join $directory guard_table.txt] w]
     set settings [lmap setting [list $plain $ramp] {
-        lassign $setting op status
-        list [expr {$op eq "none" ? "none" : [case $op]}] $status
+        lassign $setting op status line
+        list [expr {$op eq "none" ? "none" : [case $op]}] $status $line
     }]
     set ::env(CRESCENT_NGSPICE) [list [info nameofexecutable] [case guard_fake_ngspice.tcl] {*}$settings]
     set status [catch {
@@ -201,6 +201,31 @@ test guard-run-9 {a result left in the folder is deleted before the runs} -body 
     powered stale {op_negative_current.out 0} {op_kit_cs.out 0}
     file exists [file join $scratch stale guard_table.txt]
 } -result 0
+
+set overflow "Error: 1.28162e+254, 2 out of range for ^"
+
+test guard-run-10 {an error line in a run whose op holds is run again with a ramp} -body {
+    powered printed [list op_kit_cs.out 0 $overflow] {op_kit_cs.out 0}
+} -result {0 1 {op: every bound held, but ngspice printed 'Error: 1.28162e+254, 2 out of range for ^'
+op after a supply ramp: every bound held} 1 {fake ngspice ran with ramp 1}}
+
+test guard-run-11 {an error line after the ramp too fails and names it} -body {
+    lrange [powered printed_twice [list op_kit_cs.out 0 $overflow] [list op_kit_cs.out 0 $overflow]] 0 1
+} -result {1 {ngspice printed 'Error: 1.28162e+254, 2 out of range for ^' after a supply ramp too}}
+
+test guard-run-12 {an error line in the ramp run after a false op fails} -body {
+    lrange [powered false_then_printed {op_negative_current.out 0} [list op_kit_cs.out 0 "ERROR: no convergence"]] 0 1
+} -result {1 {ngspice printed 'ERROR: no convergence' after a supply ramp too}}
+
+test guard-run-13 {a line that only mentions an error is not one} -body {
+    lrange [powered mention {op_kit_cs.out 0 {rf_errors 0}} {op_kit_cs.out 0}] 0 1
+} -result {0 0}
+
+test guard-errors-1 {error lines of a log, and none of a missing log} -body {
+    set path [file join $scratch errors.log]
+    benchkit::write_lines $path [list "Note: fine" "  Error: one" "errors = 2" "error: two"]
+    list [benchkit::error_lines $path] [benchkit::error_lines [file join $scratch none.log]]
+} -result {{{Error: one} {error: two}} {}}
 
 file delete -force $scratch
 cleanupTests

@@ -292,17 +292,44 @@ proc benchkit::run_powered {directory template deck log op_file outputs values b
             if {$status} {
                 return -options $options $message
             }
-            lappend lines "$how: every bound held"
+
+            # An error line from gmin stepping (a model's term out of range
+            # at a wild Newton step) voids the run even where the op then
+            # converged, and a ramp starts close enough to avoid it.
+            set printed [error_lines $log]
+            if {![llength $printed]} {
+                lappend lines "$how: every bound held"
+                write_lines $note $lines
+                return $ramp
+            }
+            lappend lines "$how: every bound held, but ngspice printed '[lindex $printed 0]'"
             write_lines $note $lines
-            return $ramp
+            if {$ramp} {
+                error "ngspice printed '[lindex $printed 0]' after a supply ramp too"
+            }
+        } else {
+            lappend lines "$how: [join $faults {; }]"
+            write_lines $note $lines
         }
-        lappend lines "$how: [join $faults {; }]"
-        write_lines $note $lines
         if {!$ramp && [file isfile $log]} {
             file rename -force $log $plain
         }
     }
     error "the operating point breaks its bounds after a supply ramp too: [join $faults {; }]"
+}
+
+# The error lines of an ngspice log, trimmed.
+proc benchkit::error_lines {log} {
+    if {![file isfile $log]} {
+        return {}
+    }
+    set result {}
+    foreach line [split [read_text $log] \n] {
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            lappend result [string trim $line]
+        }
+    }
+    return $result
 }
 
 # Every analysis of the log must have run at the temperature signoff asked

@@ -3,8 +3,8 @@
 # =============================================================================
 # tclsh guard_fake_ngspice.tcl PLAIN RAMP -b -o LOG DECK reads the ramp
 # setting and the op file name from DECK, and acts on PLAIN or RAMP, each a
-# list {OP STATUS}: it copies OP (unless none) to the op file, writes LOG and
-# exits with STATUS.
+# list {OP STATUS ?LINE?}: it copies OP (unless none) to the op file, writes
+# LOG, with LINE in it where given, and exits with STATUS.
 
 lassign $argv plain ramp
 set log  [lindex $argv [expr {[lsearch -exact $argv -o] + 1}]]
@@ -19,11 +19,14 @@ if {![regexp -line {^let ramp = ([01])$} $text -> setting]
     exit 2
 }
 
-lassign [expr {$setting ? $ramp : $plain}] op status
+lassign [expr {$setting ? $ramp : $plain}] op status line
 if {$op ne "none"} {
     file copy -force $op $op_file
 }
 set channel [open $log w]
 puts $channel "fake ngspice ran with ramp $setting"
+if {$line ne ""} {
+    puts $channel $line
+}
 close $channel
 exit $status

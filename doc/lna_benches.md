@@ -95,7 +95,7 @@ ngspice's `op` can converge on a state that no circuit reaches. In mismatch samp
 | supply current | above 0 and below 15 mA | the reference sets every branch, and 15 mA is four times the 3.7 mA of the budget; the 5 mA of the idd row is judged by that row, not here |
 | every node voltage of the deck, the nodes inside the kit's devices included | from vss - 0.7 V to vdd + 0.7 V | no node of the LNA lies more than a diode drop outside the rails |
 
-Where the operating point breaks a bound, the deck runs once more with its ramp setting, in which ngspice's `optran 0 0 0 10n 5u 1u` takes the operating point of every analysis from a transient. In that transient the sources rise from zero over 1 us and the circuit settles until 5 us, with gear integration. On the false sample the trapezoidal rule left the supply current at 3.073 to 3.122 mA, depending on the length of the transient from 2 to 40 us, while the node voltages agreed within 1 uV, and gear gave 3.1118 mA at every length. The iip3 deck goes back to the trapezoidal rule for its two tones. A state that still breaks a bound ends the bench with exit status 1 and a message that names the supply current or the node furthest out. `rf_start.log` (`iip3_start.log`) records what each run found, and the log of the first run is kept as `rf_plain.log` (`iip3_plain.log`). A first run that failed in ngspice but left an operating point outside the bounds is run again in the same way.
+Where the operating point breaks a bound, the deck runs once more with its ramp setting, in which ngspice's `optran 0 0 0 10n 5u 1u` takes the operating point of every analysis from a transient. In that transient the sources rise from zero over 1 us and the circuit settles until 5 us, with gear integration. On the false sample the trapezoidal rule left the supply current at 3.073 to 3.122 mA, depending on the length of the transient from 2 to 40 us, while the node voltages agreed within 1 uV, and gear gave 3.1118 mA at every length. The iip3 deck goes back to the trapezoidal rule for its two tones. A state that still breaks a bound ends the bench with exit status 1 and a message that names the supply current or the node furthest out. `rf_start.log` (`iip3_start.log`) records what each run found, and the log of the first run is kept as `rf_plain.log` (`iip3_plain.log`). A first run that failed in ngspice but left an operating point outside the bounds is run again in the same way, and so is a first run whose operating point holds every bound while its log has an ngspice error line. That happens when gmin stepping meets a model term out of range at a wild Newton step ("out of range for ^" in the kit's res_xhigh_po) and then converges all the same; the line would void the run, and the ramp does not take that path. An error line after the ramp too ends the bench with a message that quotes it.
 
 The guard is `benchkit::run_powered` in `primitives/benches/common.tcl`, with `benchkit::read_op` and `benchkit::op_faults`, so that every later bench that starts from an operating point can use it with its own bounds.
 
@@ -145,7 +145,7 @@ The series arm of the pad is 37.4 ohm rather than 37.5 ohm, because an exact mat
 
 In `lna_pad_tuned` the S21 at 2.480 GHz is 0.15 dB above that at 2.4835 GHz, so a sweep that stopped short of the band edge would fail the test. The products of `lna_linear` show the numerical floor of the iip3 bench, 141 dB below the tones. The same file also holds the cases that must fail: a missing netlist, a cell with other ports, a garbled spiral list, a missing, garbled or cut log, a log with an ngspice error, a log of an aborted transient, a noise table written from the wrong plot, a table holding `nan`, a waveform cut short, a band sweep that stops short of its edge, a header temperature other than `SIGNOFF_TEMP`, and a log whose ramp setting is not the one that the bench asked for. The rf_ok step has its own tests in `tests/test_rf_ok.py` (s21 at 9.99 and 10.01 dB, nf at 4.99 and 5.01 dB, a missing or non-finite figure, an unparsed or unknown line such as `foo = bar`, a garbled limits file, a missing row and a string limit).
 
-Both stand-ins of `lna_bounds.spice` end each bench with exit status 1 and no figure, naming the supply current at -9 mA or node `xdut.lift` at 2.8 V, after the supply ramp has found the same state. The decks' ramp setting gives the kit stand-in the same rf figures within 0.001 dB and the same intercept within 0.01 dB. The operating point guard has its own tests in `tests/bench_guard.test`: a supply current of zero, 14.99 and 15.01 mA, nodes 0.01 V inside and outside either bound, two nodes outside in both orders, a missing, cut, garbled or mislabelled rawfile, and every path of the second run, driven by a stand-in for ngspice.
+Both stand-ins of `lna_bounds.spice` end each bench with exit status 1 and no figure, naming the supply current at -9 mA or node `xdut.lift` at 2.8 V, after the supply ramp has found the same state. The decks' ramp setting gives the kit stand-in the same rf figures within 0.001 dB and the same intercept within 0.01 dB. The operating point guard has its own tests in `tests/bench_guard.test`: a supply current of zero, 14.99 and 15.01 mA, nodes 0.01 V inside and outside either bound, two nodes outside in both orders, a missing, cut, garbled or mislabelled rawfile, and every path of the second run, including an error line in the first run, in both runs and in the ramp run after a false state, driven by a stand-in for ngspice.
 
 The false operating point of `lna_false_op.spice` is the case below, with the rf bench at commit 52ba927. The reference is the state that an explicit supply ramp from 0 to 1.62 V in 1 us reaches at 5 us (`lna_false_op_ramp.spice`), set as a nodeset of every node, under which the plain `op` held every bound. The test allows 0.1 dB.
 
