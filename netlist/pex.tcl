@@ -907,9 +907,10 @@ proc crescent::pex_merge {inputs} {
     }
 
     # capacitance of the plain extraction onto the nodes
+    lassign [pex_distributed_gates [dict get $res resistors] $rc_devices [pex_poly_sheet]] resistors gates
     array set graph {}
     array set caps {}
-    foreach resistor [dict get $res resistors] {
+    foreach resistor $resistors {
         lassign $resistor first second value
         if {![dict exists $networks [dict get $node_net $first]]} { continue }
         set g [expr {1.0 / max($value, $pex_r_min)}]
@@ -1076,7 +1077,79 @@ proc crescent::pex_merge {inputs} {
     return [dict create netlist "[join $lines \n]\n" spirals $spiral_list \
         nodes_before $before nodes [array size graph] resistors $resistors capacitors $count \
         nets [dict size [dict get $ext nets]] networks [dict size $networks] \
-        devices [llength $rc_devices]]
+        devices [llength $rc_devices] gates $gates]
+}
+
+# Poly's sheet R in ohm, from the extract style of Magic's tech file.
+proc crescent::pex_poly_sheet {} {
+    set path [spiral_model_techfile]
+    set style [spiral_model_style [spiral_model_tech_section $path extract] $path extract]
+    return [expr {[spiral_model_tech_value $style {resist (allpolynonres)/active} $path] / 1000.0}]
+}
+
+# extresist puts a finger's gate terminal at one point between its two
+# contacted heads, joined to each by the poly of half the channel and the
+# head, so the finger counts a quarter of its channel's poly R. A gate fed
+# from both ends acts as a twelfth of it, so each of the two resistors
+# loses two thirds of its half channel (sheet W / 2 / L). Gates with
+# another number of resistors, a shared gate node, a resistor to another
+# gate or one under the half channel are left as they are. Returns the
+# resistors and the count of gates changed.
+proc crescent::pex_distributed_gates {resistors devices sheet} {
+    set half [dict create]
+    set shared [dict create]
+    foreach device $devices {
+        if {![string match *fet* [dict get $device model]]} { continue }
+        set gate [lindex [dict get $device nodes] 1]
+        set size [dict create]
+        foreach word [dict get $device params] {
+            if {[regexp {^([wl])=(\S+)$} [string tolower $word] -> key value]} {
+                if {![string is double -strict $value] || !($value > 0)} {
+                    error "crescent: device [dict get $device name] has $key = '$value'"
+                }
+                dict set size $key $value
+            }
+        }
+        if {[dict size $size] != 2} {
+            error "crescent: device [dict get $device name] gives no w and l"
+        }
+        if {[dict exists $half $gate]} {
+            dict set shared $gate 1
+        }
+        dict set half $gate [expr {$sheet * [dict get $size w] / 2.0 / [dict get $size l]}]
+    }
+
+    set incident [dict create]
+    set index 0
+    foreach resistor $resistors {
+        lassign $resistor first second
+        foreach node [list $first $second] other [list $second $first] {
+            if {[dict exists $half $node]} {
+                dict lappend incident $node [list $index $other]
+            }
+        }
+        incr index
+    }
+
+    set changed 0
+    dict for {gate ends} $incident {
+        if {[llength $ends] != 2 || [dict exists $shared $gate]} { continue }
+        set cut [expr {2.0 / 3.0 * [dict get $half $gate]}]
+        set fit 1
+        foreach end $ends {
+            lassign $end index other
+            if {[dict exists $half $other] || [lindex $resistors $index 2] < [dict get $half $gate]} {
+                set fit 0
+            }
+        }
+        if {!$fit} { continue }
+        foreach end $ends {
+            set index [lindex $end 0]
+            lset resistors $index 2 [expr {[lindex $resistors $index 2] - $cut}]
+        }
+        incr changed
+    }
+    return [list $resistors $changed]
 }
 
 # The written name of a node.

@@ -500,5 +500,67 @@ test pex-damaged-7 {a garbled spiral list of Magic fails} -body {
     damaged ../spirals.txt {string cat "cell \{ broken\n"}
 } -returnCodes error -match glob -result {*garbled*}
 
+# -----------------------------------------------------------------------------
+# Distributed gates
+# -----------------------------------------------------------------------------
+# A finger of w = 5 um, l = 0.15 um on poly of 48.2 ohm/sq: half its
+# channel is 803.33 ohm. extresist gives 1045.84 ohm to each head, so the
+# head is 242.51 ohm. Fed from both ends the finger acts as 1606.67 / 12 +
+# 242.51 / 2 = 255.14 ohm, where the lumped pair reads 522.92 ohm.
+
+proc finger {gate {w 5} {l 0.15}} {
+    return [dict create name X$gate model sky130_fd_pr__nfet_01v8 nodes [list d $gate s b] \
+        params [list ad=1 w=$w l=$l]]
+}
+
+proc parallel {a b} { expr {$a * $b / ($a + $b)} }
+
+test pex-gate-1 {a gate between two heads acts as the distributed finger} {
+    lassign [crescent::pex_distributed_gates {{g h1 1045.84} {h2 g 1045.84}} [list [finger g]] 48.2] \
+        resistors changed
+    set r [parallel [lindex $resistors 0 2] [lindex $resistors 1 2]]
+    list $changed [expr {abs($r - 255.14) < 0.1}] [expr {abs($r - 522.92) > 100}]
+} {1 1 1}
+
+test pex-gate-2 {only the gate's own resistors change} {
+    lassign [crescent::pex_distributed_gates {{g h1 1045.84} {h1 x 7.0} {h2 g 1045.84}} [list [finger g]] 48.2] \
+        resistors changed
+    lindex $resistors 1 2
+} 7.0
+
+test pex-gate-3 {a gate with one or three resistors is left as it is} {
+    set one [crescent::pex_distributed_gates {{g h1 1045.84}} [list [finger g]] 48.2]
+    set three [crescent::pex_distributed_gates {{g h1 1045.84} {g h2 1045.84} {g h3 1045.84}} [list [finger g]] 48.2]
+    list [lindex $one 1] [lindex $one 0 0 2] [lindex $three 1]
+} {0 1045.84 0}
+
+test pex-gate-4 {a resistor under the half channel leaves the gate as it is} {
+    lassign [crescent::pex_distributed_gates {{g h1 1045.84} {h2 g 800.0}} [list [finger g]] 48.2] resistors changed
+    list $changed [lindex $resistors 1 2]
+} {0 800.0}
+
+test pex-gate-5 {a gate node shared by two devices or joined to another gate is left as it is} {
+    set shared [crescent::pex_distributed_gates {{g h1 1045.84} {h2 g 1045.84}} [list [finger g] [finger g]] 48.2]
+    set joined [crescent::pex_distributed_gates {{g g2 1045.84} {h2 g 1045.84} {g2 h3 1045.84} {h4 g2 1045.84}} \
+        [list [finger g] [finger g2]] 48.2]
+    list [lindex $shared 1] [lindex $joined 1]
+} {0 0}
+
+test pex-gate-6 {the correction follows W and L} {
+    lassign [crescent::pex_distributed_gates {{g h1 600} {h2 g 600}} [list [finger g 2.5 0.3]] 48.2] resistors
+    expr {abs([lindex $resistors 0 2] - (600 - 2.0 / 3.0 * 48.2 * 1.25 / 0.3)) < 1e-9}
+} 1
+
+test pex-gate-7 {a device without l or with a garbled w fails} {
+    set none [dict create name X1 model sky130_fd_pr__nfet_01v8 nodes {d g s b} params {w=5}]
+    set bad [finger g 5x]
+    list [catch {crescent::pex_distributed_gates {} [list $none] 48.2} m1] [string match "*gives no w and l*" $m1] \
+        [catch {crescent::pex_distributed_gates {} [list $bad] 48.2} m2] [string match "*has w = '5x'*" $m2]
+} {1 1 1 1}
+
+test pex-gate-8 {poly's sheet R is read from the kit's Magic tech file} {
+    crescent::pex_poly_sheet
+} 48.2
+
 file delete -force $scratch
 cleanupTests

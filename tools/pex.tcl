@@ -162,10 +162,10 @@ proc pex::main {words} {
     write $list_path "[join [concat $lines [dict get $result spirals]] \n]\n"
 
     set finished [clock milliseconds]
-    puts [format "pex: %s: %d nets, %d with R (%d nodes reduced to %d), %d R, %d C, %d devices, %d spirals" \
+    puts [format "pex: %s: %d nets, %d with R (%d nodes reduced to %d), %d R, %d C, %d devices (%d gates distributed), %d spirals" \
         $out [dict get $result nets] [dict get $result networks] [dict get $result nodes_before] \
         [dict get $result nodes] [dict get $result resistors] [dict get $result capacitors] \
-        [dict get $result devices] [llength [dict get $result spirals]]]
+        [dict get $result devices] [dict get $result gates] [llength [dict get $result spirals]]]
     puts [format "pex: Magic %.1f s, merge %.1f s; worst net C %s at %+.4f %%" \
         [expr {($extracted - $started) / 1000.0}] [expr {($finished - $extracted) / 1000.0}] \
         [lindex [dict get $check worst] 0] [expr {100 * [lindex [dict get $check worst] 1]}]]
