@@ -68,7 +68,11 @@ Every capacitor of the plain extraction is placed once. A net's C to the substra
 
 extresist's own capacitors are never used. It adds each coupling C to the substrate once more, and it drops C marked as floating; both show in section 4.
 
-### 3.4 Network reduction
+### 3.4 Gates
+
+extresist puts each finger's gate terminal at one point between its two contacted heads, joined to each by the poly of half the channel and the head, so the finger counts a quarter of its channel's poly R. A gate fed from both ends acts as a twelfth of it, so the tool takes two thirds of the half channel (sheet R times W / 2 / L, with poly's sheet R from the extract style of Magic's tech file) off each of the two resistors. A gate with another number of resistors, a gate node that two devices share, a resistor to another gate, or a resistor under the half channel is left as it is. `make pex` prints how many gates it changed.
+
+### 3.5 Network reduction
 
 Inner nodes of the network are eliminated by the star-mesh transform, which keeps the resistance between the remaining nodes exact. A node is eliminated when it is no device terminal, label or named node, has at most 16 neighbours, and its C over its conductance is under 0.1 ps. Its capacitors move to its neighbours in proportion to their conductances, so no C is lost. A resistor of 0 ohm from extresist is written as 1 uohm.
 
@@ -114,6 +118,7 @@ The figures come from `tclsh tools/pex.tcl --gds pex_devices.gds --cell pex_devi
 | two met3 wires 100 um long, 5 um wide and 0.3 um apart | every net's C within 1 % of the plain extraction, and the coupling one capacitor of the plain value |
 | MiM array of 4 by 5 units of 10 um | every net's C within 1 %, 20 devices |
 | extresist's own netlist of both, and the own netlist with its coupling written twice | the check fails |
+| a finger between two heads of 1045.84 ohm each (w = 5 um, l = 0.15 um) | acts as 255.14 ohm, not the lumped 522.92 ohm; one or three resistors, a shared gate node, a resistor to another gate or one under the half channel are left as they are; the correction follows W and L; a device without l or with a garbled w fails; poly's sheet R reads 48.2 ohm from the tech file |
 | the check on small cases | 1.01 % over and under fails, 0.99 % passes, the worst net found in either order, coupling turned into substrate C fails, a cut, garbled or shorted netlist fails |
 | a met3 wire of 100 by 5 um between a port and a label | R within 5 % of 0.047 ohm/sq times 19.8 squares (0.9306 ohm); twice it is told apart |
 | one spiral between two ports | one res_generic_m5 at w = 4 um; C on each end equal to the model's `c_a` or `c_b` plus `c_overlap`; every other C within 1 % of a layout drawn with the lead, pad, via and underpass alone; the spiral list's joints R |
@@ -180,6 +185,6 @@ Two further edits of the full netlist locate most of the vss loss. With M1's and
 
 The 1.2 dB between the "c" netlist and the own netlist with no wire R comes from the winding C. The "c" bench inserts each inductance at the spiral's first net and leaves the winding's C on the rm5 joints beyond it, so Ld's C sits on vdd and Lg's on n_in. The own netlist puts half of the model's shunt C at each end, as the pi model does, which adds 172 fF at d2 and 199 fF at g1. The model's shunt C of the three windings (804 fF) is 18 % above what Magic extracts for them in the "c" netlist (682 fF). So the step 6 figures flatter the design, and the sizing of design 2 sees the C at both ends.
 
-`make lna-parasitics-rc` gives the sizing the wire R of the RF paths, each between its terminal groups. On design 1 they read 6.83 ohm from g1's label to M1's 100 gates, 0.96 ohm from M1's sources to Ls, 2.26 ohm from Ls to the vss port, 1.52 ohm from Lg to Cin, 1.96 ohm from M2's drains to Ld and 1.03 ohm from Ld to Cdec. With them the sizing's series R of the input rises from 8.4 to 16.5 ohm and Ld's Q falls from 8.35 to 5.36, which is most of the gain that design 2 does not win back. extresist puts each finger's gate terminal at one point between its two contacted heads, joined to them by about 1.1 kohm each on M1 (`Rp2712` and `Rp2786` of `build/pex/lna.spice` at commit d56d2f1), so a finger counts a quarter of its end-to-end poly R, where the distributed gate of a finger contacted at both ends counts a twelfth. About 3.7 ohm of the 6.83 ohm is that lumping; the tool does not correct it.
+`make lna-parasitics-rc` gives the sizing the wire R of the RF paths, each between its terminal groups. On design 1 they read 6.83 ohm from g1's label to M1's 100 gates, 0.96 ohm from M1's sources to Ls, 2.26 ohm from Ls to the vss port, 1.52 ohm from Lg to Cin, 1.96 ohm from M2's drains to Ld and 1.03 ohm from Ld to Cdec. With them the sizing's series R of the input rises from 8.4 to 16.5 ohm and Ld's Q falls from 8.35 to 5.36, which is most of the gain that design 2 does not win back. extresist puts each finger's gate terminal at one point between its two contacted heads, joined to them by about 1.1 kohm each on M1 (`Rp2712` and `Rp2786` of `build/pex/lna.spice` at commit d56d2f1), so a finger counts a quarter of its end-to-end poly R, where the distributed gate of a finger contacted at both ends counts a twelfth. About 3.7 ohm of the 6.83 ohm was that lumping. Since commit 9c6651e the tool gives the distributed value (section 3.4), and the gate feed reads 4.15 ohm on main's layout. There the LNA then reads 7.63 dB, 5.08 dB and -13.09 dB at tt and 1.8 V, and 5.29 dB and 6.20 dB at ss and 1.62 V (`signoff sim signoff/lna_rc.toml rf` at 9c6651e), 0.1 dB less NF than before; the designs of the table above were measured without the correction.
 
 Not tried yet: a lower gate R (fingers fed from both sides, or shorter fingers), more body ties in M1's rows, a lower-R Ls path, and Lg and Ld of higher Q than the model's best at 10 um width. A wider winding was offered to the sizing (widths up to 20 um and a 400 um bound) and the model's Q picked the same spirals.
