@@ -116,17 +116,18 @@ The times below were measured on this machine at commit 7755982.
 
 ## 8. Tool workarounds
 
-The layout avoids three faults of Magic 8.3.629 and one of the op in ngspice 45.
+The layout avoids three faults of Magic 8.3.629, one of them in two forms, and one of the op in ngspice 45.
 
 | fault | seen | workaround |
 |---|---|---|
 | a second `gds write` in one session drops the URPM layer (79/20) of every res_xhigh_po cell, which then extracts as res_generic_po | LVS of the bias block | the GDS is written once, in a session of its own (`lna/write_gds.tcl`) |
 | the full DRC crashes at random (segmentation fault in drcTile) beside a MiM plate whose edge faces more than eight space strips in the capm plane; its capm.11 check reads beyond a list | 3 of 10 runs of signoff's DRC script | no MiM array has more than two rows; Cin, Ccas and Cdec are stacks of parts; 30 runs ended without a crash |
+| the same crash, with no MiM array changed, after a vss return on m3 and m4 was drawn east of the bias block and beside Cdec (commit 001e74b); it also came in DRC windows away from the new wires | 4 of 20 runs of signoff's DRC, against none in 88 runs without the return | the return runs on m4 and dips to m3 only under the d2 run (commit ee551f1); 60 runs of Magic's DRC alone ended without a crash |
 | rm5 bodies with slope -1 diagonals extract at about twice their length | LVS of Lg | every spiral is turned so that its diagonals keep their slope |
 | a plain Newton start of the op overflows the voltage term of the kit's res_xhigh_po ("out of range for ^"), which voids the run | rf at ss, 1.8 V | `[spice] options = "noopiter"` in `signoff/lna.toml` |
 
 ## 9. Limitations
 
-The benches insert each spiral's inductance at the first net of its line in `lna/spirals.list`, the device side, so the extracted winding sits after it. The winding's own C to substrate stays on the floating rm5 bodies and reaches the terminals only in series through them. Neither matches a distributed winding. The leads' R is in `spirals.list`, and their inductance is not modelled; each lead pair carries opposite currents 2 um apart. Magic's "c" extraction gives the wiring no R.
+The benches insert each spiral's inductance at the first net of its line in `lna/spirals.list`, the device side, so the extracted winding sits after it. The winding's own C to substrate stays on the floating rm5 bodies and reaches the terminals only in series through them. Neither matches a distributed winding, and both leave Ld's winding C on vdd and Lg's on n_in, where a pi model puts half of it on d2 and g1; on the own R and C netlist that costs about 1.2 dB of S21 (`doc/pex.md`, section 8). The leads' R is in `spirals.list`, and their inductance is not modelled; each lead pair carries opposite currents 2 um apart. Magic's "c" extraction gives the wiring no R.
 
 `tests/lna_sizing.test` case lna-sizing-4 fails and is listed in `signoff/pending`. It holds the classic Re(Zin) = r_ls + r_lg + Ls gm / C at least 1.5 times over the 40 ohm aim; with the layout's C the sizing reaches 40 ohm through the C at n_in and Lg, and the classic value reads 44.6 ohm.
