@@ -53,6 +53,7 @@ xmp3_5  vcas     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=2  
 xmp3_6  vcas     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=2    m=8
 xmp3_7  vcas     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=2    m=8
 xmp3_8  vcas     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=2    m=8
+xmp3_9  vcas     pgate    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=5    l=2    m=8
 xrcas   vcas     vb1      vss           sky130_fd_pr__res_xhigh_po_0p69 l=1.600
 xmc     vb1      vcas     tail     vss  sky130_fd_pr__nfet_01v8     w=5    l=0.15 m=4
 xmr     tail     vb1      vss      vss  sky130_fd_pr__nfet_01v8     w=5    l=0.15 m=2

@@ -521,7 +521,7 @@ namespace eval lnalayout {
     variable row_space   0.6
 
     variable n_rows {xmsi xmsd xmr xmc xmn2_4 xmn2_3 xmn2_2 xmn2_1 xmn1_4 xmn1_3 xmn1_2 xmn1_1}
-    variable p_rows {xmsu_4 xmsu_3 xmsu_2 xmsu_1 xmp2 xmp1 xmp3_8 xmp3_7 xmp3_6 xmp3_5 xmp3_4 xmp3_3 xmp3_2 xmp3_1}
+    variable p_rows {xmsu_4 xmsu_3 xmsu_2 xmsu_1 xmp2 xmp1 xmp3_9 xmp3_8 xmp3_7 xmp3_6 xmp3_5 xmp3_4 xmp3_3 xmp3_2 xmp3_1}
 }
 
 # Track boxes of a set: net -> {x1 x2}, from x0 eastwards.

@@ -18,15 +18,15 @@
 .param m1_length   = 0.15
 .param m1_fingers  = 100
 .param lg_width    = 10
-.param lg_length   = 1861.79
+.param lg_length   = 1831.99
 .param ls_width    = 10
-.param ls_length   = 660.19
+.param ls_length   = 682.54
 .param ld_width    = 10
-.param ld_length   = 1881.69
+.param ld_length   = 1543.68
 .param cin_unit    = 10
 .param cin_units   = 20
-.param cadd_unit   = 18.595
-.param cout_unit   = 13.58
+.param cadd_unit   = 20.42
+.param cout_unit   = 16.66
 .param rbias_seg   = 2.115
 .param cdec_unit   = 20
 .param cdec_units  = 16

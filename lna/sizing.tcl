@@ -28,7 +28,7 @@ namespace eval sizing {
     variable finger      5.0
     variable length      0.15
     variable fingers     100
-    variable current     3.27e-3
+    variable current     3.68e-3
     variable vcas        1.164
     variable vdd         1.8
 
