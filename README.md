@@ -136,7 +136,7 @@ Each fault that the statement of work names for the LNA is a `[[fault]]` entry o
 
 One row is open because of the extraction tool. Magic 8.3.629, which `signoff` extracts with, gives a res_generic_m5 body that holds a slope -1 diagonal a negative width and about twice its length. The spiral therefore draws those diagonals as plain met5, and the extracted resistor holds about 76 % of the winding. The spiral_r row, which compares the extracted resistance with the model's whole series R, reads about -24 % and stays in `signoff/pending` with a reason starting `tool:`. `make check-spiral` stands in for it and holds the extracted pieces to the model's resistance of the same pieces within the row's 10 %.
 
-Magic's resistance extraction ("rc") stops with a segmentation fault on a cell that holds rm5, so the spiral cells are extracted with "c". Blocks with spirals get the project's own R and C netlist instead, made by `make pex` (`tools/pex.tcl`, described in `doc/pex.md`): the windings are erased, the rest is extracted with extresist for R and plainly for C, and each spiral is added as its res_generic_m5 with the model's capacitance placed once. The LNA is still signed off on `signoff`'s "c" extraction, and `own:pex` stays open until it is signed off on the own netlist. On that netlist the LNA misses S21 and NF by several dB at ss and 1.62 V in three designs tried so far; `doc/pex.md` section 8 gives the figures and where they go, and `signoff/lna_rc.toml` measures them. The LNA layout also works around a random crash of Magic's full DRC beside tall MiM arrays and a GDS writer fault that drops res_xhigh_po's implant; `doc/lna_layout.md` section 8 lists them. One test case, lna-sizing-4, fails with the re-centred sizing and is kept as the listed miss `own:misses:lna-sizing-4`.
+Magic's resistance extraction ("rc") stops with a segmentation fault on a cell that holds rm5, so the spiral cells are extracted with "c". Blocks with spirals get the project's own R and C netlist instead, made by `make pex` (`tools/pex.tcl`, described in `doc/pex.md`): the windings are erased, the rest is extracted with extresist for R and plainly for C, and each spiral is added as its res_generic_m5 with the model's capacitance placed once. The LNA is still signed off on `signoff`'s "c" extraction, and `own:pex` stays open until it is signed off on the own netlist. On that netlist the LNA misses S21 and NF by several dB at ss and 1.62 V in the four designs tried so far; `doc/pex.md` section 8 gives the figures and where they go, and `signoff/lna_rc.toml` measures them. The LNA layout also works around a random crash of Magic's full DRC beside tall MiM arrays and a GDS writer fault that drops res_xhigh_po's implant; `doc/lna_layout.md` section 8 lists them. One test case, lna-sizing-4, fails with the re-centred sizing and is kept as the listed miss `own:misses:lna-sizing-4`.
 
 ## 8. Repository
 
