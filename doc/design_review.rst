@@ -260,3 +260,28 @@ The table lists every finding with its current status.
        signoff/lna.toml`` at commit fae2734 (net s1 of the schematic
        unmatched), and ``tests/pex.test`` pex-spiral-7, in which a spiral
        shorted by a strap fails. Covered.
+   * - 16
+     - Raised in the layout work of step 6. The plan's LNA has no element
+       that holds the output stable once M2's drain-to-source metal C is
+       drawn: about 1.2 fF a finger (151 fF) turns the output's conductance
+       negative above about 3.5 GHz, and a schematic run with only 50 fF
+       between d2 and x1 already read delta above 1.
+     - high
+     - A 760 ohm res_xhigh_po from rfout to vss (``xrstab``), at a cost of
+       about 0.5 dB of S21. This changes the plan's architecture, which
+       the project cannot edit.
+     - The k and delta rows of ``signoff/lna.toml`` over 0.1 to 20 GHz at
+       the nine points: K at least 3.87 and delta at most 0.983 in
+       ``signoff run signoff/lna.toml`` at commit ee551f1. Covered.
+   * - 17
+     - Raised in the own R and C extraction (step 7). The benches of the
+       "c" netlist insert each spiral's inductance at its device-side net
+       and leave the winding's C on the rm5 joints beyond it, so Ld's C sits
+       on vdd and Lg's on n_in. A pi model puts half of it on d2 and g1, and
+       the own netlist with every wire R zeroed reads 1.2 dB less S21 than
+       the "c" netlist at tt, 1.8 V.
+     - high
+     - Sign off on the own netlist, which places the model's C at both
+       ends, and size on its parasitics (``make lna-parasitics-rc``).
+     - ``doc/pex.md`` section 8: four recorded designs on the own netlist,
+       none meeting S21 and NF at ss, 1.62 V. Open (``own:pex``).
