@@ -160,7 +160,7 @@ The LNA is signed off on `signoff`'s "c" extraction, and its rows are not met on
 | 3: as 2 with 12.5 % more M1 current (a ninth xmp3 row, 3.68 mA) | 753bd59 | 8.65, 5.30, -11.63, 3.58 | 6.90, 6.43 |
 | 4: as 3 on the m4 return of ee551f1, with the distributed gates of 9c6651e | 2fd8636 | 8.17, 5.33, -12.78, 3.50 | 6.39, 6.51 |
 
-`signoff run signoff/lna_rc.toml` on main's layout at commit d56d2f1 (the step 6 sizing with the return of commit ee551f1) gave S21 from 5.26 dB (ss, 1.62 V) to 10.37 dB (ff, 1.98 V), NF from 4.13 to 6.29 dB and S11 from -13.20 to -11.97 dB over the nine points, against 10.53 to 11.71 dB, 3.04 to 4.97 dB and -15.47 to -13.18 dB on "c". Of its 40 Monte Carlo samples at tt and 1.62 V, 39 gave S21 from 6.48 to 7.77 dB and NF from 5.01 to 5.56 dB, so none met both rows, and one stopped on ngspice's "out of range for ^" in the kit's res_xhigh_po model, which `noopiter` prevents on the "c" netlist. The benches now run such a sample again from a supply ramp (`doc/lna_benches.md`, section 4); the rf bench run by hand on that sample's header and netlist then read 7.38 dB and 5.18 dB, at 3.272 mA as in the first run. Each iip3 run took over 13 minutes of one core on the own netlist, against seconds on "c", and the run was stopped before they ended.
+`signoff run signoff/lna_rc.toml` on main's layout at commit d56d2f1 (the step 6 sizing with the return of commit ee551f1) gave S21 from 5.26 dB (ss, 1.62 V) to 10.37 dB (ff, 1.98 V), NF from 4.13 to 6.29 dB and S11 from -13.20 to -11.97 dB over the nine points, against 10.53 to 11.71 dB, 3.04 to 4.97 dB and -15.47 to -13.18 dB on "c". Of its 40 Monte Carlo samples at tt and 1.62 V, 39 gave S21 from 6.48 to 7.77 dB and NF from 5.01 to 5.56 dB, so none met both rows, and one stopped on ngspice's "out of range for ^" in the kit's res_xhigh_po model, which `noopiter` prevents on the "c" netlist. The benches now run such a sample again from a supply ramp (`doc/lna_benches.md`, section 4); the rf bench, run outside signoff on that sample's header and netlist, then read 7.38 dB and 5.18 dB, at 3.272 mA as in the first run. Each iip3 run took over 13 minutes of one core on the own netlist, against seconds on "c", and the run was stopped before they ended.
 
 The sizing's input network puts the match at 2.44 GHz at tt, while the own netlist of designs 2 to 4 matches at 2.34 to 2.38 GHz at tt and 2.25 to 2.29 GHz at ss, so re-centring on the sizing's model has not held S11 and costs gain in band; design 4 reads 9.23 dB, 4.19 dB and 4.34 mA at ff and 1.98 V. Design 3 reads 9.72 dB, 4.21 dB and 4.44 mA at ff and 1.98 V, so the current has about 0.5 mA left under the 5 mA limit. The 40-sample Monte Carlo of design 1 at tt and 1.8 V gave S21 from 7.01 to 7.99 dB. Designs 2, 3 and 4 live on branches `rc2`, `rc` and `rc4`, which main keeps reachable by a merge that takes none of their files. Design 1's return, drawn on m3 and m4, made Magic's full DRC of the LNA end with a segmentation fault in 4 of 20 runs, against none in 88 runs of the step 6 layout, so main took it back. The return now on main (commit ee551f1) runs on m4 and dips to m3 only under the d2 run; its DRC never crashed in 60 runs of Magic alone. On it the step 6 sizing reads 7.59 dB, 5.18 dB, -13.20 dB and 3.19 mA at tt and 1.8 V, and 5.26 dB and 6.29 dB at ss and 1.62 V, about design 1's figures (`signoff sim signoff/lna_rc.toml rf` at ee551f1).
 
