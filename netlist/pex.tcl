@@ -907,10 +907,10 @@ proc crescent::pex_merge {inputs} {
     }
 
     # capacitance of the plain extraction onto the nodes
-    lassign [pex_distributed_gates [dict get $res resistors] $rc_devices [pex_poly_sheet]] resistors gates
+    lassign [pex_distributed_gates [dict get $res resistors] $rc_devices [pex_poly_sheet]] network gates
     array set graph {}
     array set caps {}
-    foreach resistor $resistors {
+    foreach resistor $network {
         lassign $resistor first second value
         if {![dict exists $networks [dict get $node_net $first]]} { continue }
         set g [expr {1.0 / max($value, $pex_r_min)}]
