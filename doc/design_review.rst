@@ -285,3 +285,9 @@ The table lists every finding with its current status.
        ends, and size on its parasitics (``make lna-parasitics-rc``).
      - ``doc/pex.md`` section 8: four recorded designs on the own netlist,
        none meeting S21 and NF at ss, 1.62 V. Open (``own:pex``).
+   * - 18
+     - The copied limits held mc_yield at tt alone; the statement binds
+       it at tt, ss and ff.
+     - high
+     - Copy the locked limits, which run all three.
+     - ``lna:spec:mc_yield``: 0.625 at ss, 1.62 V. Open.

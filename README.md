@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-crescent-cells is a library of layout primitives for SKY130 (sky130A), written as Magic Tcl procedures in the package `crescent`. Each procedure draws one parameterised cell and writes it to its own `.mag` file, and Magic writes the GDS. The library is to be proved on a 2.4 GHz cascode LNA and on the StrongARM and continuous-time comparators of a wake-up receiver, each block drawn only from the primitives, clean in the kit's DRC and in LVS, and meeting its specification after extraction over corners and mismatch. So far the primitives' test cells are clean in DRC and LVS and meet their rows after extraction, and the LNA is laid out whole, clean in DRC and LVS, and meets every row after `signoff`'s extraction with "c". The StrongARM comparator is sized and meets every row on its schematic, and is not laid out yet. The continuous-time comparator is not built yet.
+crescent-cells is a library of layout primitives for SKY130 (sky130A), written as Magic Tcl procedures in the package `crescent`. Each procedure draws one parameterised cell and writes it to its own `.mag` file, and Magic writes the GDS. The library is to be proved on a 2.4 GHz cascode LNA and on the StrongARM and continuous-time comparators of a wake-up receiver, each block drawn only from the primitives, clean in the kit's DRC and in LVS, and meeting its specification after extraction over corners and mismatch. So far the primitives' test cells are clean in DRC and LVS and meet their rows after extraction, and the LNA is laid out whole, clean in DRC and LVS, and meets every row after `signoff`'s extraction with "c" except the Monte Carlo row at ss, 1.62 V, which fails. The StrongARM comparator is sized and meets every row on its schematic, and is not laid out yet. The continuous-time comparator is not built yet.
 
 The primitives built so far are listed below. A cell is named from its parameters, for example `crescent_mos_n_w5_nf8_l0p15`.
 
@@ -23,7 +23,7 @@ The spiral has a lumped pi model (`models/spiral_model.tcl`, described in `doc/s
 
 The 2.4 GHz LNA is a cascode common-source stage with gate and source spirals, a MiM capacitor from gate to source that augments the input device (following section 2 of the FinFET comparative study), a drain spiral with a series MiM as the output L-match, a shunt res_xhigh_po at the output that holds K above 1 at high frequency, and a Vbe/R bias reference that feeds M1 through a 20 kohm res_xhigh_po. `lna/sizing.tcl` sizes it from two-port Y parameters of the input device under its cascode, with the layout's C and junctions of `lna/parasitics.out`, and writes `lna/sizing.out` and the spiral lists. `lna/lna.spice` is the schematic, `lna/bias.spice` the bias network (chosen by the study in `doc/lna_bias_study.md`), and `lna/benches/` holds the `rf` and `iip3` benches, proved on known circuits in `doc/lna_benches.md`. `lna/layout.tcl` draws the cell from the primitives, as described in `doc/lna_layout.md`, and `signoff/lna.toml` signs it off on its extracted netlist.
 
-The worst figure of each row over the nine binding points after extraction is listed below, from `signoff run signoff/lna.toml` at commit ee551f1, on `signoff`'s extraction with "c" (wire resistance is not yet in these figures). The noise figure takes the source at 290 K and the circuit at the corner temperature.
+The worst figure of each row over the nine binding points after extraction is listed below, from `signoff run signoff/lna.toml` at commit ee551f1, on `signoff`'s extraction with "c" (wire resistance is not yet in these figures), and the mc_yield row from the same command at commit 44f0bdc, on the same layout. The noise figure takes the source at 290 K and the circuit at the corner temperature.
 
 | row | limit | worst after extraction | where |
 |---|---|---|---|
@@ -33,7 +33,7 @@ The worst figure of each row over the nine binding points after extraction is li
 | idd | at most 5 mA | 4.16 mA | ff, 1.98 V |
 | k | at least 1 | 3.87 | ff, 1.98 V |
 | delta | at most 1 | 0.983 | ss, 1.98 V |
-| mc_yield | at least 0.95 | 1 (40 of 40) | tt, 1.62 V |
+| mc_yield | at least 0.95 | 0.625 (25 of 40), fails | ss, 1.62 V |
 | iip3 (stretch) | at least -10 dBm | -1.73 dBm | ss |
 | ring_closed (own row) | at least 1 | 1 | the drawn ring |
 

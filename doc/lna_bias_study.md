@@ -203,7 +203,7 @@ Note that ngspice's default trapezoidal method gave one false transient solution
 
 - The spread of M1's current over the nine binding points is -16.9 to +25.8 %, wider on the high side than the 20 % of the architecture's budget. The supply current stays at or under 4.208 mA, but S21 and NF at ss and 1.62 V (gm 45.3 mS) are not part of this study.
 - The core has almost no headroom on MP1 at ss, 1.62 V and -40 degC (section 7).
-- Mismatch is not part of this study (the core pair, the 16:1 pfet copy and the 1:50 mirror from two fingers of M1's size), and the mc_yield row runs at tt only.
+- Mismatch is not part of this study (the core pair, the 16:1 pfet copy and the 1:50 mirror from two fingers of M1's size), and the mc_yield row runs at tt, ss and ff.
 - The noise that the bias network puts on M1's gate and its supply rejection at RF were not simulated.
 - The temperature results with the card's coefficients rest on scaled resistor lengths, because ngspice drops the body tc of res_xhigh_po. Signoff and the crossing run simulate the flat resistor.
 - At tt and 1.80 V M1 carries 3.261 mA at a Vds of 0.391 V, with vcas at 1.164 V. The sizing of the LNA core (`lna/sizing.out`) holds M1 at 3.27 mA, 0.3 % above this current, with M2's gate at 1.164 V. It takes M1's source at vss, without the 11.2 mV that Ls's DC resistance puts on it.

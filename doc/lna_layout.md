@@ -96,10 +96,10 @@ The worst of each row over the nine binding points is given below, on the schema
 | idd | at most 5 mA | 4.159 mA | 4.159 mA | ff, 1.98 V | 0.84 mA |
 | k | at least 1 | 6.23 | 3.87 | ff, 1.98 V | 2.87 |
 | delta | at most 1 | 0.942 | 0.983 | ss, 1.98 V | 0.017 |
-| mc_yield | at least 0.95 | 0.025 (1 of 40) | 1 (40 of 40) | tt, 1.62 V | 2 samples |
+| mc_yield | at least 0.95 | 0.025 (1 of 40, tt) | 0.625 (25 of 40), fails | ss, 1.62 V | -13 samples |
 | iip3 (stretch) | at least -10 dBm | 1.49 dBm | -1.73 dBm | ss | 8.27 dB |
 
-The "where" column names the worst point after extraction. On the schematic the worst points are ff, 1.62 V for s21, ss, 1.62 V for nf and s11, ff, 1.62 V for k, and ff for iip3. After extraction the 40 mismatch samples at tt, 1.62 V span 10.96 to 11.93 dB of S21 and 3.87 to 4.33 dB of NF. The NF margin of 0.03 dB at ss, 1.62 V is too thin to carry the wire resistance of the own extraction, which is the next step.
+The "where" column names the worst point after extraction. On the schematic the worst points are ff, 1.62 V for s21, ss, 1.62 V for nf and s11, ff, 1.62 V for k, and ff for iip3. After extraction the 40 mismatch samples at tt, 1.62 V span 10.96 to 11.93 dB of S21 and 3.87 to 4.33 dB of NF. The mc_yield row runs at tt, ss and ff, each at 1.62 V; the same command at commit 44f0bdc, on the same layout, reads 40 of 40 at tt and ff and 25 of 40 at ss, where the samples span 9.88 to 10.89 dB of S21 and 4.80 to 5.27 dB of NF and 15 of them read NF above 5 dB. The NF margin of 0.03 dB at ss, 1.62 V is too thin to carry mismatch there or the wire resistance of the own extraction (`own:pex` in `signoff/pending`).
 
 ## 7. Run times
 
