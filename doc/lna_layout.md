@@ -114,6 +114,8 @@ The times below were measured on this machine at commit 7755982.
 
 `.ci/run` on a clean clone at commit b0fd695, under `env -i` with an empty HOME and pinned to two cores (`taskset -c 0,1`), took 14 min 20 s and ended with SIGNOFF PASS for `lna`; `make test` took 858 s of it, and the LNA's spec check 600 s.
 
+With the mc_yield row at three corners (120 Monte Carlo runs), `.ci/run` on a clean clone at commit ea98a2b, under `env -i HOME=$(mktemp -d) PATH=$PATH` and pinned to two cores, took 16 min 20 s and ended with SIGNOFF OPEN for `lna`; the LNA's spec check took 528 s of it and its faults check 123 s.
+
 ## 8. Tool workarounds
 
 The layout avoids three faults of Magic 8.3.629, one of them in two forms, and one of the op in ngspice 45.
